@@ -1,6 +1,8 @@
 # davit-delay: build, test and demo.
 #   make all    builds every generated file (the logic's Icarus image, its d_cosim and
-#               standard-cell SPICE netlists) and checks the generated benches
+#               standard-cell SPICE netlists, the delay line's GDS from layout/dcdl.py,
+#               its extraction and simulation view) and checks the generated benches
+#   make layout-png  redraws doc/dcdl_layout.png from the GDS
 #   make test   pytest, then `signoff run` on every configuration in signoff/
 #   make demo   the whole loop at tt from preset: code after each update, locked code,
 #               and build/demo/loop_tt.png
@@ -8,14 +10,31 @@
 #               ss_cold (override_stick), the replica loop's .op at the corners and at
 #               ff, bcs, -40 C (bias_op), each block's supply current (block_idd)
 PYTHON ?= python3
+# KLayout's Python (klayout.db and the kit's PCells) for the layout scripts
+KPYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test pytest signoff demo outside-ci check-generated clean
+.PHONY: all test pytest signoff demo outside-ci check-generated clean layout-png
 
-all: logic check-generated
+all: logic check-generated build/gds/dcdl.gds build/pex/dcdl_sim.spice
 
 include rtl/logic.mk
+
+# The drawn delay line (signoff/dcdl.toml) and its picture for the datasheet.
+build/gds/dcdl.gds: layout/dcdl.py
+	$(KPYTHON) layout/dcdl.py
+
+# Magic's extraction of the drawn line (signoff extract), then its simulation view: the
+# fingers of each transistor merged, the layout's dummies left out (layout/merge_extracted.py).
+# Both configurations simulate this netlist (their dcdl cell's `extracted` key).
+build/pex/dcdl_sim.spice: build/gds/dcdl.gds layout/merge_extracted.py $(wildcard spice/dcdl*.spice) signoff/dcdl.toml
+	signoff extract signoff/dcdl.toml dcdl -D dcdl_sim=""
+	mkdir -p build/pex
+	$(PYTHON) layout/merge_extracted.py build/extracted/dcdl.spice $@
+
+layout-png: build/gds/dcdl.gds
+	$(KPYTHON) layout/dcdl_png.py
 
 check-generated:
 	$(PYTHON) benches/make_dnl_deck.py | cmp -s - benches/dcdl_dnl.sp || \

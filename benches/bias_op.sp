@@ -14,10 +14,17 @@
 *                    at the crossing (crossing - pair_vgs_v - tail_vdss_v = headroom)
 *   diode_share_pct  the diode half's share of I_tail on a cell's low output (R5, >= 30 %)
 *   ea_tail_headroom_mv  error amp tail |Vds| - |Vdsat|
+*   ea_bias_ua       the error amp's bias-branch current (XEB, the mirror's cascoded copy)
+*   m1_vds_v, m1_headroom_mv   the mirror input device's Vds, and Vds - Vdsat (PSP vdss)
+*   mc_headroom_mv   the input branch's cascode Vds - Vdsat (negative: linear region)
 *  at vdd = 1.08, 1.2 and 1.32 V (same process and temperature):
 *   tailcopy_ratio_1v08, _1v2, _1v32   (4 x swing-reference tail-copy current) / (one cell
 *                    tail's current): the copy is a quarter, so 1.000 is exact tracking
 *                    (review R1 wants it within 0.5 %, 0.995 to 1.005)
+*   itail_over_iref_1v08, _1v2, _1v32   the measured cell's tail current over iref (10 uA):
+*                    the mirror's ratio, 17 at tt by design; it moves over vdd only
+*                    with the tail's own drain voltage (vbn does not move with vdd)
+*   itail_vdd_shift_pct  (ratio at 1.32 V - ratio at 1.08 V) / ratio at 1.2 V, in %
 *   tailcopy_vdd_shift_pct  (ratio at 1.32 V - ratio at 1.08 V) / ratio at 1.2 V, in %:
 *                    what R1 is about (a fixed offset of the ratio, e.g. from mismatch,
 *                    scales the swing at every vdd alike and moves no delay with vdd)
@@ -58,6 +65,10 @@ let idio = abs(@n.xc.xl1.nsg13_lv_pmos[ids])
 let ibia = abs(@n.xc.xb1.nsg13_lv_pmos[ids])
 let dshare = 100 * idio / (idio + ibia)
 let eahr = 1000 * (abs(@n.xdut.xcore.xept.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xept.nsg13_lv_pmos[vdss]))
+let eab = 1e6 * @n.xdut.xcore.xeb.nsg13_lv_nmos[ids]
+let m1vds = @n.xdut.xcore.xm1.nsg13_lv_nmos[vds]
+let m1hr = 1000 * (m1vds - @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss])
+let mchr = 1000 * (@n.xdut.xcore.xmc.nsg13_lv_nmos[vds] - @n.xdut.xcore.xmc.nsg13_lv_nmos[vdss])
 echo "swing_v = $&swing"
 echo "swing_ref_v = $&swref"
 echo "loop_error_mv = $&lerr"
@@ -70,14 +81,22 @@ echo "pair_vgs_v = $&pvgs"
 echo "tail_vdss_v = $&tvdss"
 echo "diode_share_pct = $&dshare"
 echo "ea_tail_headroom_mv = $&eahr"
-* R1: the swing reference's tail copy against a cell's tail, at three supplies; each
-* .op is checked to have run at its supply (a failed .op would leave the last one's values)
+echo "ea_bias_ua = $&eab"
+echo "m1_vds_v = $&m1vds"
+echo "m1_headroom_mv = $&m1hr"
+echo "mc_headroom_mv = $&mchr"
+* R1: the swing reference's tail copy against a cell's tail, and the mirror's ratio
+* I_tail / iref, at three supplies; each .op is checked to have run at its supply (a failed
+* .op would leave the last one's values)
 alterparam vsup = 1.08
 reset
 op
 if abs(v(vdd) - 1.08) < 1e-6
   let r = 4 * @n.xdut.xcore.xst.nsg13_lv_nmos[ids] / i(Vtc)
   echo "tailcopy_ratio_1v08 = $&r"
+  let q = i(Vtc) / 10u
+  echo "itail_over_iref_1v08 = $&q"
+  set q1v08 = $&q
   set r108 = $&r
 end
 alterparam vsup = 1.2
@@ -86,6 +105,9 @@ op
 if abs(v(vdd) - 1.2) < 1e-6
   let r = 4 * @n.xdut.xcore.xst.nsg13_lv_nmos[ids] / i(Vtc)
   echo "tailcopy_ratio_1v2 = $&r"
+  let q = i(Vtc) / 10u
+  echo "itail_over_iref_1v2 = $&q"
+  set q1v2 = $&q
   set r12 = $&r
 end
 alterparam vsup = 1.32
@@ -94,9 +116,16 @@ op
 if abs(v(vdd) - 1.32) < 1e-6
   let r = 4 * @n.xdut.xcore.xst.nsg13_lv_nmos[ids] / i(Vtc)
   echo "tailcopy_ratio_1v32 = $&r"
+  let q = i(Vtc) / 10u
+  echo "itail_over_iref_1v32 = $&q"
+  set q1v32 = $&q
   if $?r108 & $?r12
     let shift = 100 * (r - $r108) / $r12
     echo "tailcopy_vdd_shift_pct = $&shift"
+  end
+  if $?q1v08 & $?q1v2
+    let qshift = 100 * (q - $q1v08) / $q1v2
+    echo "itail_vdd_shift_pct = $&qshift"
   end
 end
 .endc

@@ -5,8 +5,8 @@ loop_supply: mean locked code over the supply range at typical, sensor fixed
 * 1.08 and 1.32 V (alterparam) from the 1.2 V mean rounded, 4 updates, mean of updates
 * 1-4 (two whole cycles of the two-code dither; a start one code from the new lock
 * joins the cycle at the first update). A run whose four averaged codes span more
-* than 2 codes is still travelling: the deck stops without a figure.
-* Figure: code_shift_lsb = largest minus smallest of the three means (codes = LSB).
+* than 2 codes is still travelling: the deck stops without a figure (lib/lock_mean.ctl).
+* Figure: code_shift_lsb = largest minus smallest of the three means (codes = LSB; lib/code_spread.ctl).
 Vdd vdd 0 {vdd}
 .include lib/davit_bench.inc
 .include lib/override_code.inc
@@ -31,40 +31,24 @@ alterparam ocode=64
 reset
 
 .include lib/hold_run.ctl
-  let span4 = vecmax(codes[1,4]) - vecmin(codes[1,4])
-  if (nread < 4) | (span4 > 2)
-    echo "ERROR: first run: not locked (codes 1-4 span more than 2, or updates missing)"
-    quit 1
-  end
-let m = mean(codes[1,4])
-echo "vdd 1.2 V: mean locked code $&m"
-set m0 = "$&m"
+unset mlist
+set cond = "vdd 1.2 V"
+.include lib/lock_mean.ctl
 let st = floor(m + 0.5)
 set start = "$&st"
 set nupd = 4
 set tstop = 250e-9
-set mlist = "$m0"
-foreach cond 1.08 1.32
+foreach c 1.08 1.32
   alterparam ocode=$start
-  alterparam vdd=$cond
+  alterparam vdd=$c
   reset
   .include lib/hold_run.ctl
-  let span4 = vecmax(codes[1,4]) - vecmin(codes[1,4])
-  if (nread < 4) | (span4 > 2)
-    echo "ERROR: $cond: not locked (codes 1-4 span more than 2, or updates missing)"
-    quit 1
-  end
-  let m = mean(codes[1,4])
-  echo "$cond V: mean locked code $&m"
-  set mlist = ( $mlist $&m )
+  set cond = "vdd $c V"
+  .include lib/lock_mean.ctl
 end
-let mv = vector(3)
-let j = 0
-foreach mm $mlist
-  let mv[j] = $mm
-  let j = j + 1
-end
-let code_shift_lsb = vecmax(mv) - vecmin(mv)
+set nmeans = 3
+.include lib/code_spread.ctl
+let code_shift_lsb = spread
 echo "code_shift_lsb = $&code_shift_lsb"
 .endc
 .end

@@ -5,8 +5,8 @@ loop_temp: mean locked code over temperature at typical, sensor fixed
 * -40 and 85 C (option temp after the reset) from the 25 C mean rounded, 4 updates, mean
 * of updates 1-4 (two whole cycles of the two-code dither; a start one code from the
 * new lock joins the cycle at the first update). A run whose four averaged codes span
-* more than 2 codes is still travelling: the deck stops without a figure.
-* Figure: code_drift_lsb = largest minus smallest of the three means (codes = LSB).
+* more than 2 codes is still travelling: the deck stops without a figure (lib/lock_mean.ctl).
+* Figure: code_drift_lsb = largest minus smallest of the three means (codes = LSB; lib/code_spread.ctl).
 Vdd vdd 0 {vdd}
 .include lib/davit_bench.inc
 .include lib/override_code.inc
@@ -31,40 +31,24 @@ alterparam ocode=64
 reset
 option temp=25
 .include lib/hold_run.ctl
-  let span4 = vecmax(codes[1,4]) - vecmin(codes[1,4])
-  if (nread < 4) | (span4 > 2)
-    echo "ERROR: first run: not locked (codes 1-4 span more than 2, or updates missing)"
-    quit 1
-  end
-let m = mean(codes[1,4])
-echo "25 C: mean locked code $&m"
-set m0 = "$&m"
+unset mlist
+set cond = "25 C"
+.include lib/lock_mean.ctl
 let st = floor(m + 0.5)
 set start = "$&st"
 set nupd = 4
 set tstop = 250e-9
-set mlist = "$m0"
-foreach cond -40 85
+foreach c -40 85
   alterparam ocode=$start
   reset
-  option temp=$cond
+  option temp=$c
   .include lib/hold_run.ctl
-  let span4 = vecmax(codes[1,4]) - vecmin(codes[1,4])
-  if (nread < 4) | (span4 > 2)
-    echo "ERROR: $cond: not locked (codes 1-4 span more than 2, or updates missing)"
-    quit 1
-  end
-  let m = mean(codes[1,4])
-  echo "$cond C: mean locked code $&m"
-  set mlist = ( $mlist $&m )
+  set cond = "$c C"
+  .include lib/lock_mean.ctl
 end
-let mv = vector(3)
-let j = 0
-foreach mm $mlist
-  let mv[j] = $mm
-  let j = j + 1
-end
-let code_drift_lsb = vecmax(mv) - vecmin(mv)
+set nmeans = 3
+.include lib/code_spread.ctl
+let code_drift_lsb = spread
 echo "code_drift_lsb = $&code_drift_lsb"
 .endc
 .end

@@ -4,7 +4,7 @@
 * bias_core, the body of `bias` with those two nets as separate ports (`bias` is one
 * instance of bias_core with them joined). Everything on vbp stays in place: the
 * replica's load bias half, the 0.38 pF compensation cmim and the wire load inside the
-* block, and the 18 load-bias gates of nine delay cells outside it. A double injection
+* block, and the whole delay line outside it (below). A double injection
 * (Middlebrook; Tian's form) needs no assumption about the impedances on either side of
 * the break, so the load cannot end up on the source side (review R3).
 *
@@ -16,15 +16,20 @@
 * The same probe and control lines drive tests/cases/twopole_60.sp, a loop of known margin.
 *
 * The block as the line sees it, xblk (a `bias` instance with its own iref and its own
-* nine cells), runs beside the probed copy; the deck prints the vbp of both and their
+* delay line), runs beside the probed copy; the deck prints the vbp of both and their
 * difference, which shows that the probe leaves the operating point alone.
 *
-* Load: until the delay line lands, nine dcdl_cell instances stand for it (eight in the
-* line and the sense-path twin), with static inputs, one side high: x1..x8 chained as in
-* the line from a static input, x9 beside them. The whole dcdl as this load is still to
-* come (signoff/pending, replica_load).
-
-.include spice/dcdl_cell.spice
+* Load: the whole delay line, the listed cell `dcdl` (signoff supplies it: its extracted
+* layout where signoff/davit.toml gives it one, else its schematic), on both the probed
+* and the unprobed block. Its inputs are static: rp and sp high, rn and sn low, so every
+* cell sits with one side at its low level, the state the loop regulates; code 64 (c6 high, c0-c5 low), so bit 6's
+* units hang on every tap node and the code drivers are in their mid-code state. Its
+* outputs a, b and clk carry a few fF: the arbiter's input gate (about 6 fF) on a and b,
+* and the logic's clock pins (about 42 fF with the cell netlist, R7) on clk, as kit
+* wire-load capacitors; the arbiter itself and the logic are not here (their inputs are
+* gates, which the output stages drive; they load nothing on vbn or vbp).
+* What vbp sees is then the line's own: 18 load-bias gates of the eight stages and the
+* twin with their wire, the output stages' nothing (they sit on vbn only).
 
 Vdd vdd 0 {vdd}
 * bench reference current, 10 uA into the iref pin
@@ -38,26 +43,17 @@ Xblk iref2 vbn2 vbp2 vdd 0 bias
 Vi vbp vbpa dc 0 ac 1
 Ii 0 vbpa dc 0 ac 0
 
-* stand-in load: nine delay cells
-X1 vdd 0  a1 b1 vbn vbp vdd 0 dcdl_cell
-X2 a1  b1 a2 b2 vbn vbp vdd 0 dcdl_cell
-X3 a2  b2 a3 b3 vbn vbp vdd 0 dcdl_cell
-X4 a3  b3 a4 b4 vbn vbp vdd 0 dcdl_cell
-X5 a4  b4 a5 b5 vbn vbp vdd 0 dcdl_cell
-X6 a5  b5 a6 b6 vbn vbp vdd 0 dcdl_cell
-X7 a6  b6 a7 b7 vbn vbp vdd 0 dcdl_cell
-X8 a7  b7 a8 b8 vbn vbp vdd 0 dcdl_cell
-X9 vdd 0  a9 b9 vbn vbp vdd 0 dcdl_cell
+* the delay line: ports rp rn sp sn c0..c6 vbn vbp a b clk vdd vss
+Vhi hi 0 {vdd}
+XL  hi 0 hi 0 0 0 0 0 0 0 hi vbn vbp la lb lclk vdd 0 dcdl
+XCla  la   0 cparasitic c=6f
+XClb  lb   0 cparasitic c=6f
+XClc  lclk 0 cparasitic c=42f
 * the same load on the unprobed block
-X11 vdd 0  p1 q1 vbn2 vbp2 vdd 0 dcdl_cell
-X12 p1  q1 p2 q2 vbn2 vbp2 vdd 0 dcdl_cell
-X13 p2  q2 p3 q3 vbn2 vbp2 vdd 0 dcdl_cell
-X14 p3  q3 p4 q4 vbn2 vbp2 vdd 0 dcdl_cell
-X15 p4  q4 p5 q5 vbn2 vbp2 vdd 0 dcdl_cell
-X16 p5  q5 p6 q6 vbn2 vbp2 vdd 0 dcdl_cell
-X17 p6  q6 p7 q7 vbn2 vbp2 vdd 0 dcdl_cell
-X18 p7  q7 p8 q8 vbn2 vbp2 vdd 0 dcdl_cell
-X19 vdd 0  p9 q9 vbn2 vbp2 vdd 0 dcdl_cell
+XL2 hi 0 hi 0 0 0 0 0 0 0 hi vbn2 vbp2 ma mb mclk vdd 0 dcdl
+XCma  ma   0 cparasitic c=6f
+XCmb  mb   0 cparasitic c=6f
+XCmc  mclk 0 cparasitic c=42f
 
 .control
 set num_threads=1

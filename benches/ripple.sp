@@ -6,7 +6,8 @@ ripple: code excursion under a 50 mV pp, 10 MHz square on the supply
 * run of the project (doc/budgets.md). The dither counts in the excursion, so the figure reads up to 1 LSB high, never low.
 * Ripple run: override to the quiet code; at its release (10 ns) a 10 MHz square of
 * 50 mV pp (1 ns edges, centred on vdd) starts on the supply; 12 updates.
-* Figure: code_excursion_lsb = the largest |code - quiet code| over the 12 updates.
+* Figure: code_excursion_lsb = the largest |code - quiet code| over the 12 updates
+* (lib/excursion.ctl).
 .param rip=0
 Vdd vdd0 0 {vdd-0.025*rip}
 Vrip vdd vdd0 pulse(0 {0.05*rip} 10n 1n 1n 49n 100n)
@@ -34,11 +35,8 @@ alterparam ocode=$quiet
 alterparam rip=1
 reset
 .include lib/hold_run.ctl
-if nread < 12
-  echo "ERROR: only $&nread updates read under ripple"
-  quit 1
-end
-let code_excursion_lsb = vecmax(abs(codes[1,12] - $quiet))
+.include lib/excursion.ctl
+let code_excursion_lsb = excursion
 echo "code_excursion_lsb = $&code_excursion_lsb"
 .endc
 .end

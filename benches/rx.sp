@@ -4,7 +4,8 @@ rx: skew between the two receivers at 100 mV peak, in LSB of the line
 * through equal networks (the pads and terminations are the same). With the override at
 * code 0, skew_ps is the sense receiver's output (sp) rising edge at half supply minus the
 * reference receiver's (rp), each the mean over two edges after 37.6 ns, when the coupling networks
-* have settled (time constant 16 ns); da0 is the delay from the bench clock's rising zero
+* have settled (time constant about 2 ns; the offset servo's drift under mismatch is not settled
+* there: spice/rx.spice); da0 is the delay from the bench clock's rising zero
 * crossing to a's rising edge. At 45 ns the override steps to code 127 (after the last
 * measured edge, the receivers' second at about 44.5 ns, and before the reference edge of
 * the crossing at 50 ns enters the line); that edge gives da127, and so the LSB.
@@ -24,6 +25,9 @@ Vo5 ovr_code5 0 pwl(0 0 45n 0 45.1n {vdd})
 Vo6 ovr_code6 0 pwl(0 0 45n 0 45.1n {vdd})
 .include ../build/logic/davit_logic_vl.spice
 .param ovr=1
+* Both receivers at 100 mV peak for the skew row: the 6 dB pad in the reference channel
+* too (lib/bench_sources.inc), so both see the same network and amplitude.
+.param refpad=1
 .save v(vdd) v(bclk) v(xdut.a) v(xdut.rp) v(xdut.sp)
 .control
 alterparam tsense=6.25e-9

@@ -120,6 +120,266 @@ corner is named. Where a part is not built, the row says so and the part is on
      - logic bench: upd against the law's model, and a check independent of the model that
        the code does not move within 3 edges of upd's rise.
 
+Plan: the receiver, revision 2
+------------------------------
+
+Why: the receivers read amplitude as delay. With the sensor's delay held, the reference
+channel at 4 times the sense amplitude moved the lock 7.5 LSB at tt (loop bench, scratch
+run on the landed circuit). Two terms make it. (1) The first receiver is gain-bandwidth
+limited (0.75 ns at tt, 1.34 ns at ss 1.08 V -40 C) and its stages saturate between
+crossings, so the delay falls as the input grows. (2) An input-referred offset Vos moves
+a sine's rising crossing by Vos / (2 pi f A): 9.95 ps/mV at A = 100 mV, 2.49 ps/mV at
+400 mV (f = 160 MHz), so sigma(Vos) = 4 mV gives 30 ps (1.6 LSB) of amplitude-to-delay
+sigma. In use the reference comes at the clock's own amplitude (200 mV peak into 50 ohm)
+and the sense channel after the sensor's loss (100 mV peak, moving with humidity).
+
+What stays (the specification's receiver): AC coupling by cmim into rppd to a bias node,
+both inputs through the same network; a self-biased complementary differential
+comparator (Bazes type); a latch-free CMOS output stage; ports inp inn out outb vdd vss.
+
+What changes:
+
+1. Offset and trip point held by a duty-cycle loop. Each input's bias resistor returns
+   not to a shared vcm but to a low-passed output: gn's to the average of out, gp's to
+   the average of outb (crosswise, so the feedback is negative). Each average is a
+   two-pole passive low-pass of rppd and cmim (corner near 1-3 MHz, then the existing
+   rppd-to-gate path with the coupling cap, corner near 10 MHz), so the 160 MHz ripple
+   left at the gates is well under 1 mV and comes with the input's own phase (it scales
+   the amplitude, it does not move the crossing). The loop holds out at 50 % duty, and so
+   the rising crossing at the sine's differential zero, whatever the input offset, the
+   inverters' trip points, or a rise/fall delay difference. Loop gain for a sine of peak
+   A: d(avg out - avg outb)/dVx = 2 vdd / (pi A), 7.6 at 100 mV and 1.9 at 400 mV (1.2 V);
+   the residual crossing shift Vos / ((1 + LG) 2 pi f A) tends to Vos / (4 f vdd),
+   amplitude-independent, as LG grows: about 1.2 ps/mV at 100 mV and 0.9 ps/mV at
+   400 mV, so sigma(Vos) = 4 mV leaves about 1.3 ps (0.07 LSB) of amplitude-to-delay
+   sigma. At the operating point (no signal) the comparator is linear and the loop's DC
+   gain is the comparator's: the .op starts the benches with the offset already nulled.
+   The replica-inverter vcm goes.
+2. Speed where it counts. The comparator's stages stay linear near the crossing (the
+   time it spends in its linear range before the crossing, Vsat / (G 2 pi f A), is
+   large against its time constant at 400 mV), so the crossing lags the input by a
+   delay that does not depend on the amplitude: more current in the comparator (there
+   is 1.6 mA of room under the 3.6 mA row; budget about 0.5 mA a receiver), and if
+   needed a low-gain wide-band complementary pre-stage ahead of it. Target: delay at
+   100 mV under 0.45 ns at tt; its change from 100 to 400 mV under 1 LSB at every corner.
+3. Supply. The two receivers work at different amplitudes in use, so their supply
+   slopes no longer cancel at the arbiter: the change of the receiver's supply slope
+   from 100 to 200 mV peak must stay well under the 0.15 ps/mV budget (target
+   0.05 ps/mV), measured part by part in the dcdl bench.
+4. Start-up. The loop's filter starts at 0 V on both sides, so the differential input
+   starts balanced and the outputs toggle at once; the filter's time constant is kept
+   short enough for the start-up row (both receivers toggling, duty 40-60 %, within
+   1 us of the supply ramp) at ss_cold.
+
+Rows (the project's own) and benches: ``rx_ampm``, one receiver's delay at 100 mV minus
+at 400 mV peak, in LSB of that corner, nominal, every corner, at most 1, the delay at
+100 mV printed beside it; ``rx_ampm_mismatch``, the same over 20 fixed-seed mismatch
+samples at tt, sigma at most 0.33 LSB; ``ampm_shift``, at tt with the override at the
+called-for code, the path difference a - b at the arbiter inputs before and after the
+sense amplitude rises 6 dB (100 to 200 mV), at most 1 LSB. Bench surroundings: the
+reference channel without the 6 dB pad (200 mV peak), the sense channel after the
+sensor model and its loss (100 mV peak), in the dcdl and loop benches; the skew row
+stays at 100 mV on both.
+
+Review of the receiver plan (W1 to W9)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One reviewer who had no part in the plan read the specification, shared/architecture.md
+and the plan above, and tried to break it with worked cases: arithmetic, and ngspice runs
+of a textbook receiver of the plan's topology (its own stand-in, ideal filter R and C, not
+the project's circuit: the figures show each mechanism and its size, not the landed
+receiver's). The fix column is the plan as fixed; the last column says what covers each
+case in the project as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - id
+     - failing case (as found, textbook stand-in)
+     - severity
+     - fix in the plan
+     - covered by, now
+   * - W1
+     - A deck that starts from .op reads an unsettled receiver: the .op null (linear, the
+       comparator's full gain) is not the switching null (+3.1 against +10.5 mV at the
+       gates, ss -40 C); the delay settles within 1 ps only after 300-400 ns. A 50 ns
+       bench reads rx_ampm 3.2 LSB low; a loop deck calibrated at its start is 1-1.7 LSB
+       off. Settling every deck would cost about 140 CPU-min more.
+     - blocking
+     - The receiver must be settled in the time the benches allow: after .op its delay
+       within 2 ps of the settled value before the first measured edge (12.5 ns) at
+       every corner and amplitude, or the offset made small without a slow loop. The
+       rx_ampm bench checks that its reading has settled (guard) and fails otherwise.
+     - RX_W1
+   * - W2
+     - A loop of finite gain leaves delta / (1 + LG) of a rise/fall asymmetry delta on
+       the rising edge: 0.116 delta at 100 mV, 0.344 delta at 400 mV; at ss_cold
+       fall - rise -27 / -122 ps gave a 47 ps (2 LSB) amplitude term.
+     - serious
+     - An integrating loop, or delta bounded open-loop at ss_cold (about 20 ps).
+     - RX_W2
+   * - W3
+     - 160 MHz ripple at the gates comes with the output's phase, not the input's: 1.2 mV
+       differential, 0.26-0.39 LSB of amplitude term.
+     - serious
+     - Budget it; a capacitor between the two filter nodes lowers the differential pole.
+     - RX_W3
+   * - W4
+     - The duty loop (poles 2 and 10 MHz, LG 10, a sampled detector, the comparator's
+       delay) has about 27-34 deg of margin; a 6 dB step overshoots 36 %.
+     - serious
+     - A stability figure for that loop from its step response, at least 45 deg.
+     - RX_W4
+   * - W5
+     - With no input the loop's linear gain is the comparator's: the receiver
+       oscillates (24-38 MHz); the clock runs and the code moves with no reference.
+     - serious
+     - State the behaviour, or keep the receiver quiet with no input.
+     - RX_W5
+   * - W6
+     - At ss 1.08 V -40 C a complementary stack at vdd / 2 has 29-39 mV of PMOS tail
+       headroom at L = 0.4 um and 49 times less current density at L = 0.13 um: "more
+       current" and a complementary pre-stage are not to be had there.
+     - serious
+     - Size at ss_cold first; inputs L 0.3-0.5 um; an .op check of the tails' headroom.
+     - RX_W6
+   * - W7
+     - The drive is single-ended in use (the n inputs to ground through 50 ohm): the gate
+       common mode swings +-A/2, and the amplitude term is 137 ps (single-ended) against
+       313 ps (balanced) at ss_cold.
+     - minor
+     - Every receiver bench drives single-ended, as in use; amplitudes are stated at the
+       terminated pin (the bench terminates each channel in 50 ohm: reference 200 mV,
+       sense 100 mV peak).
+     - benches/lib/bench_sources.inc (single-ended, terminated, amplitudes stated); RX_W7
+   * - W8
+     - "The outputs toggle at once" is wrong: the filter starts at 0 V, the receiver sits
+       at a rail until about 250 ns at ss_cold and the delay drifts until about 900 ns.
+     - minor
+     - Correct the claim; keep the common-mode time constant short, or precharge.
+     - RX_W8
+   * - W9
+     - ampm_shift read one period after the step is 2.3 LSB off; settled after 110 ns.
+     - minor
+     - Read the step after the receiver has settled (W1's settling rule).
+     - RX_W9
+
+Checked and found consistent by the reviewer: the crossed feedback is negative in both
+regimes; the loop gain and the offset residual (about 1.2 ps of sigma at 4 mV); the gate
+common mode at vdd / 2 in switching; no DC error from filter R/C mismatch; pulse widening
+common to out and outb; a second harmonic of the source; the current budget (about 2.4 mA
+with the filters); the supply slope's change from 100 to 200 mV (0.03 ps/mV, textbook); a
+10 MHz supply square against the static slope.
+
+Plan: the bias generator's input branch, revision 2
+---------------------------------------------------
+
+Why: the line's own supply slope. With the twin loaded as a line stage (so the output
+stages cancel: -0.680 and -0.685 ps/mV at ss_cold -40 C), the dcdl bench's parts show the
+line rp to t8 moving +0.52 ps/mV at ss_cold -40 C, +0.29 at tt -40 C, +0.19 at ss_cold
+85 C, +0.10 at tt 85 C, against +0.00 to +0.06 for the twin (schematic, dcdl bench at
+in-use amplitudes, 2026-12-22 18:40-19:00). Seven stages more in the line than in the
+twin carry the difference. A scratch chain of loaded stages at tt -40 C (code 64 load)
+shows each stage 301.3 ps at 1.175 V and 303.5 ps at 1.225 V: the tail current rises
+1.77 % over the 50 mV (the tails' drains sit at vdd - Vgs of the pair, so they move 1:1
+with vdd) and the swing reference follows it (+1.71 %): the static R_eff = swing / I is
+held, as R1 planned, but the delay of the symmetric load is not R_eff * C alone: it grows
+as about I^0.4 at fixed R_eff. With iref trimmed in the scratch deck so that I_tail is
+the same at 1.225 V as at 1.175 V, the stage delay is 301.4 ps: the tail current's vdd
+dependence is the whole cause.
+
+What changes: the mirror's input branch becomes a regulated low-voltage cascode that
+gives the cell tails the current of iref times their ratio at every vdd. M1 (a copy of
+the tail's 1 um fingers, gate at vbn) sits under a cascode that is a copy of the cell's
+input device with its gate at vdd, so M1's drain is where a cell tail's drain is, vdd -
+Vgs(pair), at every vdd and corner; iref enters at the cascode's drain, and an NMOS
+source follower from that node drives vbn, closing a loop that forces M1's current to
+iref. M1 and the tails then see the same Vds, so I_tail / iref no longer moves with vdd
+(nor with the tails' Vds spread over corners), the swing (I_tail * R) is fixed and the
+delay does not move. The loop has two poles: the iref node (high resistance: the cascode's
+output) and vbn (the follower's 1/gm against the tails' gates and the wire); a capacitor
+at the iref node makes it dominant. The error amplifier's bias branch stays the
+low-voltage cascoded copy; the replica's and the swing reference's tail copies stay
+single devices at vbn under an input-device copy (V1).
+
+Rows and checks: bias_op prints I_tail / iref at 1.08, 1.2 and 1.32 V (target: within
+0.5 % over the range at every corner); the stage delay's slope (the dcdl bench's
+slope_line_ps_per_mv minus 7 / 1 of the twin's) under 0.05 ps/mV; the new loop's
+stability shown (phase margin at least 45 deg at every corner, by double injection at
+vbn with its whole load); bias start-up within the bias_startup row; r1_tail_tracking,
+r5 and s2 rows stay met.
+
+Review of the input-branch plan (B1 to B7), and what became of it
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One reviewer who had no part in the plan read the specification, shared/architecture.md
+and the plan above, and tried to break it with arithmetic and scratch ngspice decks of its
+own (kit PSP models, ideal bench iref, sizes it assumed: the figures show each mechanism
+and its size, not the project's circuit). B1 is blocking and the fixes it asks for (an
+amplifier that holds M1's drain at a tail copy's drain, a 3-4 pF compensation capacitor)
+bring their own cases (B5 at the ripple row's 10 MHz, B4's residue). The plan was not
+built: the cell tails' supply dependence stays, and the supply_slope row stays open with
+its figures (signoff/pending; the attempts are in doc/attempts/supply_slope.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case (as found, reviewer's stand-in)
+     - severity
+     - fix proposed
+     - covered by, now
+   * - B1
+     - No NMOS follower fits: the iref node sits at vbn + Vgs(follower), which follows Vth
+       and not vdd: 0.851 V at ss -40 C 1.08 V (0.23 V left for the iref source) but
+       0.510 V at ff 85 C 1.32 V, below the tails' drain (0.708 V): the cascode goes
+       into triode and I_tail / iref rises 7.1 % over the supply range.
+     - blocking
+     - Let iref enter M1's drain and have an amplifier drive vbn so that this drain
+       equals a tail copy's drain.
+     - Plan not built (above).
+   * - B2
+     - The cascode copy does not put M1's drain where the tails' drain is (body effect,
+       the on device in triode): the static ratio still moves 1.9 % over the range.
+     - serious
+     - Reference M1's drain to the replica's or swing reference's tail drain.
+     - Plan not built.
+   * - B3
+     - The iref pin rises to 0.85 V at ss -40 C: a PMOS iref source in use loses 5.6 %
+       and brings its own supply slope back (1.57 % per 50 mV).
+     - serious
+     - Keep the pin at a low node; state iref compliance in the datasheet.
+     - Plan not built; the landed input branch keeps the pin near vbn (spice/bias.spice).
+   * - B4
+     - At ss -40 C the tail's current at the differential crossing moves 0.69 % per
+       50 mV even with the static current held: about 0.19 ps/mV over seven stages.
+     - serious
+     - Repeat the scratch trim at ss_cold; reference M1 to the crossing state, or state
+       the residue.
+     - Plan not built; bench dcdl prints slope_line_ps_per_mv at every corner and
+       temperature.
+   * - B5
+     - A loop compensated for 45 deg crosses near 10 MHz, the ripple row's frequency:
+       vdd reaches vbn more there than with the low-voltage cascode (129 against
+       94 %/V of tail current at 11 MHz).
+     - serious
+     - Print the vdd-to-vbn transfer at 10 MHz; decouple the follower's drain; run the
+       ripple row at every corner first.
+     - Plan not built; row supply_ripple (bench ripple) at every corner.
+   * - B6
+     - The compensation is not sized: 31 deg at 1 pF, 51 deg at 3 pF (ss -40 C); 3 pF
+       of cmim is about 2000 um2.
+     - minor
+     - Name the capacitor; check bias_ns.
+     - Plan not built.
+   * - B7
+     - A full-size input copy at M1's current sits 104 mV high: the ratio 4.8 % off.
+     - minor
+     - Scale the cascode to M1's share.
+     - Plan not built.
+
 Departures from the plan
 ------------------------
 

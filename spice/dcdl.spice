@@ -3,14 +3,19 @@
 *
 *   rp/rn -> stage1 -> ... -> stage8 -> dcdl_out -> a   (delayed reference, arbiter)
 *                                    -> dcdl_out -> inverters -> clk (logic clock, R7)
-*   sp/sn -> twin cell -------------> dcdl_out -> b   (sense, arbiter)
+*   sp/sn -> twin stage ------------> dcdl_out -> b   (sense, arbiter)
 *                                    -> dcdl_out (unloaded twin of the clock driver's
 *                                       input, so both paths see the same load)
 *
 * Delay rises with code: a 1 on c_k connects 2^k unit capacitors per side (R6). Bits 3-6
 * spread evenly over all 16 tap nodes (1, 2, 4, 8 units per node), bits 0-2 over the
 * middle cells: bit 2 on stages 3-6, bit 1 on stages 4-5, bit 0 on stage 4 (R8 layout).
-* Unused single-unit slots are tied off (gate at vss). 127 units a side, 6.6 fF each (tt span about 2.4 ns at 170 uA a cell).
+* Unused single-unit slots are tied off (gate at vss). The block is drawn (layout/dcdl.py):
+* its wire loads come from the extraction, so no estimated ones (cparasitic) stand here.
+* The drawn dummies (a dummy cell at each end of the stage row, a ring of dummy units round
+* the array) have every terminal on one rail (MOS on vdd or vss, both plates on vss), so LVS
+* drops them as shorted and they need no line here; they load no live net.
+* 127 units a side, 6.6 fF each (tt span 2.2-2.3 ns extracted, at 170 uA a cell).
 .include dcdl_stage.spice
 .include dcdl_out.spice
 .subckt dcdl rp rn sp sn c0 c1 c2 c3 c4 c5 c6 vbn vbp a b clk vdd vss
@@ -46,14 +51,6 @@ XB0AN n0 c0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XB0AP n0 c0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XB0BN g0 n0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XB0BP g0 n0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-* Gate lines run the length of the array (about 150 um for bits 3-6).
-XCg6 g6 vss cparasitic c=20f
-XCg5 g5 vss cparasitic c=20f
-XCg4 g4 vss cparasitic c=20f
-XCg3 g3 vss cparasitic c=20f
-XCg2 g2 vss cparasitic c=10f
-XCg1 g1 vss cparasitic c=5f
-XCg0 g0 vss cparasitic c=3f
 *
 * The line: eight stages; ports inp inn outp outn g6 g5 g4 g3 gla glb glc.
 X1 rp rn t1p t1n g6 g5 g4 g3 vss vss vss vbn vbp vdd vss dcdl_stage
@@ -74,15 +71,12 @@ XC1P ck2 ck1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XC2N clk ck2 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 XC2P clk ck2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 *
-* Sense path: the twin cell and its two output stages, equal to the reference path's.
-XTW sp sn tsp tsn vbn vbp vdd vss dcdl_cell
+* Sense path: the twin stage and its two output stages, equal to the reference path's.
+* The twin is a whole stage with its banks, loaded as every line stage is at mid-code
+* (bit 6 on: 8 units a side connected, the other 10 slots' switches off), so the output
+* stages for a and b see the same edges and the twin's own delay follows vdd as a line
+* stage's does (R1; the unloaded twin cell gave 1.02 ps/mV of a - b at ss_cold -40 C).
+XTW sp sn tsp tsn vdd vss vss vss vss vss vss vbn vbp vdd vss dcdl_stage
 XOB tsp tsn b vbn vdd vss dcdl_out
 XOD tsp tsn tdum vbn vdd vss dcdl_out
-*
-* Wire loads: bias lines along the nine cells, arbiter inputs, clock line to the logic.
-XCwbn vbn vss cparasitic c=25f
-XCwbp vbp vss cparasitic c=25f
-XCwa a vss cparasitic c=5f
-XCwb b vss cparasitic c=5f
-XCwc clk vss cparasitic c=10f
 .ends dcdl

@@ -19,5 +19,4 @@ XI1N o2 o1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XI1P o2 o1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XI2N out o2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XI2P out o2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XCw1 o1 vss cparasitic c=1f
 .ends dcdl_out

@@ -2,7 +2,7 @@
 * Each output (tap node) carries 18 unit cap_cmim slots: 8 for bit 6, 4 for bit 5,
 * 2 for bit 4, 1 for bit 3, and three single-unit slots (gla, glb, glc) that the line
 * gives to bits 2, 1, 0 on its middle cells and ties off elsewhere, so every stage is
-* drawn alike. A 1 on a gate connects its units' bottom plates to vss (R6).
+* drawn alike. A 1 on a gate connects its units' switched (top) plates to vss (R6).
 .include dcdl_cell.spice
 .include dcdl_bank.spice
 .subckt dcdl_stage inp inn outp outn g6 g5 g4 g3 gla glb glc vbn vbp vdd vss
@@ -21,8 +21,4 @@ Xn3 outn g3 vss dcdl_bank1
 Xna outn gla vss dcdl_bank1
 Xnb outn glb vss dcdl_bank1
 Xnc outn glc vss dcdl_bank1
-* Estimated wire load of each tap node: the strap over its 18 units, about 40 um of
-* Metal4 (0.12 fF/um estimate).
-XCwp outp vss cparasitic c=5f
-XCwn outn vss cparasitic c=5f
 .ends dcdl_stage

@@ -1,63 +1,126 @@
-* rx: input receiver of davit-delay. An AC-coupled, self-biased complementary differential
-* comparator (Bazes type) with a latch-free CMOS output stage.
+* rx: input receiver of davit-delay. An AC-coupled, self-biased differential comparator
+* with a latch-free CMOS output stage; out follows inp.
 *
-*   inp -||- gp -+                      +- n1 - TG --- inverter -> out   (follows inp)
-*        Cc      R to vcm    Bazes -> o -+
-*   inn -||- gn -+                      +- inverter - inverter --> outb
+*   inp -||- gp -+- Rb - fp -- Rf --+            (servo: fp from a3n, fn from a3p)
+*                |      Cd          |
+*   inn -||- gn -+- Rb - fn -- Rf --+
+*   gp/gn -> S1 -> a1 -> S2 -> a2 -> S3 -> a3 -> S4 (+ Ix) -> a4 -> 5T x2 -> inverters -> out/outb
 *
-* Both inputs see the same network: a cmim coupling cap and an rppd to vcm, which a
-* shorted long-L inverter (a replica of the pair's own trip point) sets near vdd/2, so the
-* comparator decides on the differential input alone and the duty cycle stays near 50 %.
-* Budget at tt: 0.30 mA, delay < 0.4 ns at 100 mV peak (slope 0.1 V/ns), duty 45-55 %.
+* Why this form (doc/design_notes.md, receiver revision 2): a comparator's delay falls as
+* the input grows, because its stages need a finite overdrive-time product before they
+* switch; the landed single-stage comparator moved 154 ps from 100 to 200 mV peak. Here:
+*  - S1-S4 are NMOS current-mode stages (rppd loads): each is linear through the
+*    crossing and fast (resistive loads, a few tens of ps each), and their delay does
+*    not depend on the supply (tails from a constant-gm reference, loads are resistors).
+*  - The offset of S1-S3 is held by a slow passive servo: each input's bias resistor
+*    returns to the low-passed opposite output of S3 (crossed, negative feedback). The
+*    benches start from .op, where the servo holds the linear null; in switching it moves
+*    to the null of S3's clipped square. Nominal, the two agree within 0.9 ps (tt) and
+*    1.2 ps (ss_cold); they do not at ff_hot (5 ps at 100 mV) nor under mismatch (up to
+*    19 ps at tt): W1 is open for this servo (doc/design_notes.md).
+*  - The amplitude term that remains (the last stages and the CMOS conversion need a
+*    finite input-referred overdrive, so a 100 mV input switches them about 60 ps later
+*    than a 400 mV one at tt) is cancelled by a built-in offset of opposite sign: Ix
+*    pulls a4n down, so a4 switches before the input's zero crossing by Vc / (2 pi f A),
+*    the same 1/A law. The servo does not see it (it senses a3). The cancellation follows
+*    the corners only in part: rx_ampm reads +0.53 LSB at tt, +1.08 at ss_cold.
+* Figures: benches/rx_ampm.sp (rx_ampm, rx_ampm_mismatch), benches/dcdl.sp (supply slope
+* per receiver, ampm_shift), benches/rx.sp (skew), benches/startup.sp (rx_ns).
+*
+* One current-mode stage: NMOS pair, tail at vb (nt units of 1/0.5 um, about 15 uA a unit
+* at tt), rppd loads of rl from vdd (1 um wide, about 260 ohm a square). op follows ip.
+.subckt rx_cml ip in op on vb vdd vss w=4u l=0.13u ng=2 rl=3k nt=8
+XM1 on ip s vss sg13_lv_nmos w={w} l={l} ng={ng}
+XM2 op in s vss sg13_lv_nmos w={w} l={l} ng={ng}
+XMT s vb vss vss sg13_lv_nmos w={nt*1u} l=0.5u ng={nt}
+XRA vdd on vss rppd w=1u l={rl*1u/260} b=0
+XRB vdd op vss rppd w=1u l={rl*1u/260} b=0
+.ends rx_cml
+*
 .subckt rx inp inn out outb vdd vss
 *
-* Coupling: 0.6 pF of cmim (20 x 20 um) against about 40 fF of gate, so 94 % of the
-* input reaches the pair; with 26 kOhm to vcm the high-pass corner is 10 MHz, 16 times
-* below 160 MHz (phase advance 3.6 deg, the same in both receivers). The review's skew
-* estimate asks for 0.5 pF or more.
-XCP inp gp cap_cmim w=20u l=20u
-XCN inn gn cap_cmim w=20u l=20u
-* Bias resistors: rppd 0.5 x 50 um, 100 squares, about 26 kOhm.
-XRP gp vcm vss rppd w=0.5u l=50u b=0
-XRN gn vcm vss rppd w=0.5u l=50u b=0
+* Coupling: 1.2 pF of cmim (28.3 um square) into 1.6 kOhm (rppd 1 x 6.15 um): time
+* constant about 2 ns (with the gate), so the transient of a sine that starts at 0 V is
+* down to 1 ps by 12.5 ns (W1); corner 80 MHz, 0.89 of the input and 27 deg of phase lead
+* at 160 MHz, the same at every amplitude. Both inputs see the same network.
+XCP inp gp cap_cmim w=28.3u l=28.3u
+XCN inn gn cap_cmim w=28.3u l=28.3u
+XRP gp fp vss rppd w=1u l=6.15u b=0
+XRN gn fn vss rppd w=1u l=6.15u b=0
 *
-* vcm: a shorted inverter of long-L devices, same W/L ratio as the pair below so that
-* its trip point tracks the comparator's input common mode over corners; L = 2 um keeps
-* its crowbar current near 10 uA. 0.6 pF of cmim smooths what the two resistors couple in.
-XVN vcm vcm vss vss sg13_lv_nmos w=0.5u l=2u
-XVP vcm vcm vdd vdd sg13_lv_pmos w=1.5u l=2u
-XCV vcm vss cap_cmim w=20u l=20u
+* Servo filter: 200 kOhm (rppd 0.5 x 385 um) from each output of S3 and 2 pF (cmim
+* 36.5 um square) between fp and fn: differential pole near 200 kHz, so S3's clipped
+* 0.3 V square leaves about 0.2 mV at the gates (W3, inside the rx_ampm figure); the
+* common mode has only the gates' and wires' capacitance and follows in ns (start-up).
+* Loop: S1-S3's gain (an estimate: about 10) with the filter's pole dominant and the
+* coupling's 80 MHz pole second. With no input the servo holds a3 at its null and Ix
+* holds a4 0.16 V positive: out sits high, outb low (.op at ss_cold), no oscillation (W5).
+XRFP fp a3n vss rppd w=0.5u l=385u b=0
+XRFN fn a3p vss rppd w=0.5u l=385u b=0
+XCD fp fn cap_cmim w=36.5u l=36.5u
 *
-* Bazes comparator. Input devices 8 x 0.4 um (NMOS, 3.2 um2) and 20 x 0.4 um (PMOS,
-* 8 um2), twice the area the skew estimate asks for (1.6 um2); the PMOS is 2.5 times
-* wider for about equal gm at about 50 uA a branch. Gain at o is about 13 (22 dB) at
-* 160 MHz at tt, so a 100 mV input drives o to the rails. Node sb (the inp branch) biases both tails: negative feedback
-* holds the branch currents whatever the process, and o (the inn branch) swings.
-XM1 sb gp sn vss sg13_lv_nmos w=8u l=0.4u ng=4
-XM2 o  gn sn vss sg13_lv_nmos w=8u l=0.4u ng=4
-XM3 sb gp sp vdd sg13_lv_pmos w=20u l=0.4u ng=8
-XM4 o  gn sp vdd sg13_lv_pmos w=20u l=0.4u ng=8
-* Tails: L = 0.5 um, sized so that each sits just out of triode at about 100 uA with sb
-* near 0.54 V; their output resistance is what turns the inp branch's current into the
-* gain at o. Wider tails leave them in triode and the gain falls (tried in sizing).
-XM5 sn sb vss vss sg13_lv_nmos w=8u l=0.5u ng=4
-XM6 sp sb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=8
+* Constant-gm reference (self-biased): XMK (4 units) with 7 kOhm under its source against
+* the diode XMR (1 unit), PMOS mirror XPA/XPB; I about 15 uA at tt, nearly independent of
+* vdd, so the stages' gain gm * rl holds over supply and corner. Start-up: XSP (0.3/8 um,
+* under 1 uA) holds sx high while vb is low; XSS then pulls pg down and the mirror
+* conducts; once vb is up, XSN pulls sx low and XSS is off.
+XMR vb vb vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+XMK pg vb rs vss sg13_lv_nmos w=4u l=0.5u ng=4
+XRS rs vss vss rppd w=1u l=26.9u b=0
+XPA pg pg vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XPB vb pg vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+* The front stages (S1-S3, inside the servo) take their tails from their own diode XMRF
+* (a second mirror output XPC), and both bias nodes have 0.6 pF of cmim: a shared,
+* undecoupled vb carried the conversion stages' 160 MHz kick into S1-S3's tails, whose
+* clip levels then differed by 3 %, and the servo's null in switching moved 10 ps from
+* its .op null at ss -40 C (doc/design_notes.md).
+XPC vbf pg vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XMRF vbf vbf vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+XCBF vbf vss cap_cmim w=20u l=20u
+XCBV vb vss cap_cmim w=20u l=20u
+XSP sx vss vdd vdd sg13_lv_pmos w=0.3u l=8u ng=1
+XSN sx vb vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+XSS pg sx vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 *
-* Output stage, latch-free: o drives a first inverter, its NMOS twice the usual width so
-* that its trip point sits near o's resting level (0.54 V at tt); the true output takes a
-* transmission gate (always on) and one inverter, the complement two inverters, so both
-* see two stages of about equal delay. The last inverters drive the first delay cell's
-* pair (about 12 fF) and the wire.
-XI1N n1 o vss vss sg13_lv_nmos w=2u l=0.13u
-XI1P n1 o vdd vdd sg13_lv_pmos w=2u l=0.13u
-XTGN n1 vdd n2 vss sg13_lv_nmos w=1u l=0.13u
-XTGP n1 vss n2 vdd sg13_lv_pmos w=2u l=0.13u
-XI2N out n2 vss vss sg13_lv_nmos w=2u l=0.13u
-XI2P out n2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XI3N n3 n1 vss vss sg13_lv_nmos w=1u l=0.13u
-XI3P n3 n1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-XI4N outb n3 vss vss sg13_lv_nmos w=2u l=0.13u
-XI4P outb n3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* S1: 8/0.25 um pair (L above minimum for a lower Vgs at ss -40 C), 120 uA, 4 kOhm loads:
+* gain about 2.5; its offset (about 4 mV sigma) is the servo's to hold.
+X1 gp gn a1p a1n vbf vdd vss rx_cml w=8u l=0.25u ng=2 rl=4k nt=8
+* S2, S3: 4/0.13 um pairs for speed (small gate load on the stage before); S2 180 uA into
+* 3 kOhm, S3 120 uA into 4 kOhm: about 0.25 V of clip each side.
+X2 a1p a1n a2p a2n vbf vdd vss rx_cml w=4u l=0.13u ng=2 rl=3k nt=12
+X3 a2p a2n a3p a3n vbf vdd vss rx_cml w=4u l=0.13u ng=2 rl=4k nt=8
+* S4: 4/0.5 um pair (2 um2): its offset is outside the servo and is divided by the gain
+* of S1-S3 (about 10); 120 uA into 4 kOhm.
+X4 a3p a3n a4p a4n vb vdd vss rx_cml w=4u l=0.5u ng=2 rl=4k nt=8
+* AM-PM compensation: 3 units (about 45 uA) out of a4n, 0.16-0.18 V at a4, about 7 mV at
+* the input: a rising crossing at 100 mV peak then moves about 60 ps earlier against
+* 400 mV (scratch, tt), which is what the stages' finite speed makes it later (rx_ampm,
+* each corner, says how close).
+XMX a4n vb vss vss sg13_lv_nmos w=3u l=0.5u ng=1
+*
+* CML to CMOS: two 5-transistor stages, crossed, so out and outb each have one: NMOS pair
+* 2/0.13 um, PMOS mirror 2/0.13 um, tail 6 units (about 90 uA). c5 rises with a4p.
+XCA1 m1 a4p t5 vss sg13_lv_nmos w=2u l=0.13u
+XCA2 c5 a4n t5 vss sg13_lv_nmos w=2u l=0.13u
+XCAT t5 vb vss vss sg13_lv_nmos w=6u l=0.5u ng=6
+XCAL m1 m1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XCAM c5 m1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XCB1 m2 a4n t6 vss sg13_lv_nmos w=2u l=0.13u
+XCB2 d5 a4p t6 vss sg13_lv_nmos w=2u l=0.13u
+XCBT t6 vb vss vss sg13_lv_nmos w=6u l=0.5u ng=6
+XCBL m2 m2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XCBM d5 m2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+*
+* Output: two inverters on each side (latch-free); the last ones drive the first delay
+* cell's pair (about 12 fF) and the wire.
+XI1N b1 c5 vss vss sg13_lv_nmos w=1u l=0.13u
+XI1P b1 c5 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XI2N out b1 vss vss sg13_lv_nmos w=2u l=0.13u
+XI2P out b1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+XJ1N e1 d5 vss vss sg13_lv_nmos w=1u l=0.13u
+XJ1P e1 d5 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XJ2N outb e1 vss vss sg13_lv_nmos w=2u l=0.13u
+XJ2P outb e1 vdd vdd sg13_lv_pmos w=4u l=0.13u
 * Wire from the receiver to the delay line's first cell (about 60 um, an estimate).
 XCWO out vss cparasitic c=6f
 XCWB outb vss cparasitic c=6f

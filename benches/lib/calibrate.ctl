@@ -9,17 +9,24 @@
 * is not seen in the next): lsb, span, da64, db, and tsense1 = the sensor delay that calls
 * for 64 + offs. Prints lsb_ps, span_ns, delay0_ns (receiver output rp to a at code 0),
 * rise_a_ps and rise_b_ps (20-80 % at the arbiter inputs at code 64, R7).
-* Each measurement starts at a fixed time, so a failed one leaves its name unset and the
-* next line that uses it stops the run (the deck's figures are then never printed).
+* Each measured time starts at -1 (a failed meas keeps the value it had): if one is still
+* below 0 the deck prints an ERROR line and quits with status 1 before any figure.
 alterparam ovr=1
 alterparam ocode=0
 reset
 tran $tstep 20n
 let vh = 0.5*v(vdd)[length(v(vdd))-1]
+let cs = -1
+let ca = -1
+let cr = -1
 meas tran cs when v(bclk)=0 rise=1 td=7n
 let tsrc = cs + 0.2e-9
 meas tran ca when v(xdut.a)=$&vh rise=1 td=$&tsrc
 meas tran cr when v(xdut.rp)=$&vh rise=1 td=$&tsrc
+if cs < 0 | ca < 0 | cr < 0
+  echo "ERROR: calibrate: code 0: an edge was not found"
+  quit 1
+end
 let da = ca - cs
 let d0 = ca - cr
 set da0 = "$&da"
@@ -28,9 +35,15 @@ alterparam ocode=127
 reset
 tran $tstep 20n
 let vh = 0.5*v(vdd)[length(v(vdd))-1]
+let cs = -1
+let ca = -1
 meas tran cs when v(bclk)=0 rise=1 td=7n
 let tsrc = cs + 0.2e-9
 meas tran ca when v(xdut.a)=$&vh rise=1 td=$&tsrc
+if cs < 0 | ca < 0
+  echo "ERROR: calibrate: code 127: an edge was not found"
+  quit 1
+end
 let da = ca - cs
 set da127 = "$&da"
 let spanv = da - $da0

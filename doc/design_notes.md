@@ -31,6 +31,51 @@ otherwise; "scratch" means a one-off deck run while sizing, not a committed benc
 - Cause: the copy was sized for the old vbn.
 - Fix: XEB 1u/1u, 3.2 uA at tt (2.6 ss_cold, 3.7 ff_hot).
 
+### Bias: no room for both devices of the low-voltage cascode at ff_hot
+- Seen (the specified low-voltage cascoded mirror, built in revision 2): M1 needs a PSP
+  Vdsat of 0.19 V and its cascode Mc at least 0.14 V (any size from 8/0.5 to 40/1 at
+  85 C), under a vbn of 0.31 V at ff_hot (bias_op, 2026-12-22 20:03-20:06).
+- Cause: vbn is set by the 48/1 tails' current density.
+- Fix: the split favours M1, which sets the ratio: M1's Vds is held at 0.22-0.24 V at
+  every corner and supply (+30 mV over Vdsat at ff_hot), Mc runs 64 mV into its linear
+  region at ff_hot and saturated at tt and ss_cold, and still holds M1's drain.
+
+### Bias: I_tail / iref moves 7.7 % over the supply
+- Seen: bias_op itail_over_iref 16.32 / 17.00 / 17.63 at 1.08 / 1.2 / 1.32 V (tt).
+- Cause: the cell tails' output conductance at Vds = vdd - Vgs of the pair; vbn does
+  not move with vdd. The swing reference's copy follows it (-0.05 %), so R_eff holds,
+  but the symmetric load's delay follows the current (the line's term of supply_slope,
+  "Supply slope of the paths at ss_cold" below).
+- Fix: none in the mirror; a regulated input branch was planned and withdrawn after its
+  review (doc/design_review.rst, B1-B7; doc/attempts/supply_slope.md).
+
+### Bias: error-amplifier headroom at ss -40 C with bcs passives
+- Seen: -14.6 mV, then 3.6 mV with the new mirror (the PMOS pair's common mode is 0.50 V
+  there).
+- Fix: tail 32/1, pair 40/0.5: 61 mV (bias_op on the crossing, 2026-12-22 20:07-20:13);
+  the phase margin there fell from 72 to 64 deg, 80-84 deg at the corners.
+
+### Bias: start-up at ss_cold after the amplifier change
+- Seen: with a 1.7 uA amplifier and the Rb link, vbn and vbp still drifted at 400 ns.
+- Cause: slow slew, and vbn recovering through Rb.
+- Fix: Rb removed, the amplifier back at 3 uA: bias_ns 211 ns (schematic line).
+
+### Bias: vbp kicked past the start-up bench's 1 % band
+- Seen: at ss_cold, with the twin loaded as a line stage, vbp carried 4-5 mV peak-to-peak
+  of spikes at 320 MHz against a 3.4 mV band (old and new bias alike).
+- Cause: the line's edges couple into vbp through the load gates.
+- Fix: the compensation cmim from 0.38 to 0.76 pF: 2.8 mV.
+
+### Bias: a supply step read the replica loop's margin low
+- Seen: benches/replica_step.sp's vbp overshoot (4.7-4.9 %) reads 65 deg by the
+  second-order formula against 80-83 deg by double injection.
+- Cause: the step kicks vbn through the tails' gate-drain capacitance, and vbn recovers
+  outside the replica loop; with vbn held by 10 nF (scratch, tt) there was no overshoot
+  and the error decayed at 12.8 MHz against a 12.0 MHz crossover.
+- Fix: the bench prints the error's decay rate beside the crossover (15.5 / 17.5 /
+  13.3 MHz against 11.9 / 13.6 / 10.1 MHz at tt / ss_cold / ff_hot); a step cannot
+  resolve a margin above 76 deg, so it has no row.
+
 ### Delay cell: tail with negative headroom
 - Seen: the first cell left its tail at Vds - Vdsat = -95 mV at ss_cold.
 - Cause: a strongly inverted input pair (large Vgs) over a short, narrow tail.
@@ -58,6 +103,57 @@ otherwise; "scratch" means a one-off deck run while sizing, not a committed benc
   13 at 160 MHz); a faster first stage costs current against the supply row.
 - Fix: none yet. The delay is common to both channels and cancels in the code; it
   matters only for the absolute delay. On signoff/pending as rx_delay_budget.
+
+## Layout
+
+### Switched-node parasitic over budget
+- Seen: with the cmim's Metal5 bottom plate on the switched node, its extracted wiring
+  was 1.4-3.0 fF a unit against R4's 0.6 fF budget (signoff extract, while drawing).
+- Cause: Metal5 to substrate, and plate-to-plate coupling across 0.25 um gaps (5.5 fF
+  between neighbouring stages' columns).
+- Fix: plates swapped (spice/dcdl_bank.spice: the bottom plate on the tap node, the top
+  plate through a TopMetal1 strap per bank is the switched node; the kit's cap_cmim is
+  symmetric but for 55 mOhm); neighbouring columns 2.25 um apart. Left: 0.45 fF a unit in
+  banks of 8, 0.54 in banks of 4, 0.72 in banks of 2, 1.2-1.4 in single units, before the
+  switch junction.
+
+### Differential coupling of the cell outputs
+- Seen: outp and outn 0.3 um apart coupled 8 fF a node, doubled by the differential swing.
+- Fix: 1.6 um apart with vbp between them, inp and inn 1 um apart: 3.2 fF.
+
+### The tap nodes carry more wiring than estimated (not fixed)
+- Seen: about 28 fF of wiring on each tap node (9.3 fF of it plate to substrate) against
+  the schematic's 5 fF estimate; the extracted line's delay at code 127 is 5.31 ns at
+  ss_cold -40 C, 0.44 ns inside the 5.75 ns that the loop's timing allows (a new code
+  must reach the switches before the next reference edge enters the line), against
+  about 3.9 ns planned.
+- Fix: none yet; the span rows are met (dcdl.toml) and the margin is recorded.
+
+### The span bench measured the wrong edge
+- Seen: the first span run read -3.6 ns at ss_cold -40 C.
+- Cause: it took a's first edge after 12 ns, which at code 127 (5.2 ns of delay) belonged
+  to the reference period before.
+- Fix: benches/dcdl_span.sp measures a's edge after rp's; a delay past 7 ns leaves a
+  unmeasured and fails the run.
+
+### Build slips that DRC and LVS found
+- The kit's ntap1 PCell broke the nBuLay spacing rule and sat off grid: the taps are drawn
+  by the script. The output row's vss rail stopped short of its strap (signoff: a device
+  reaching vss only through the substrate): lengthened. A dummy pair's gate floated: its
+  tie lengthened.
+
+### Magic's extraction simulated at half speed
+- Seen: bench dcdl at tt on Magic's netlist took 2-2.5 times the CPU of the schematic
+  (signoff sim, 2026-12-22 19:28-19:35); one 20 ns transient of the whole top: 20.5 s on
+  Magic's netlist, 10.8 s on the merged one, 10.1 s on the schematic (ngspice, tt,
+  build/mine/ext_t, 2026-12-22 20:25).
+- Cause: Magic writes each finger as its own transistor (a cell's 48/1 tail is twelve
+  PSP devices) and keeps the layout's dummies: 669 transistors against 257.
+- Fix: layout/merge_extracted.py merges the fingers of each transistor (same nets and
+  length: w summed, ng counted, junction areas summed on their nets) and leaves out
+  devices with every terminal on a rail; all of Magic's capacitors stay. Both
+  configurations simulate that netlist (`extracted`), which signoff checks against the
+  schematic and Magic's capacitance; signoff/dcdl.toml passed on it (2026-12-22 20:36).
 
 ## Benches and tools
 
@@ -134,13 +230,31 @@ otherwise; "scratch" means a one-off deck run while sizing, not a committed benc
 ### Supply slope of the paths at ss_cold
 - Seen: bench dcdl in the CI run of 2026-12-22 12:55 (schematic): supply_ps_per_mv 1.021
   at ss_cold -40 C and 0.465 at 85 C, 0.249 at tt -40 C, against the 0.15 goal (R1); met
-  at tt and ff_hot at 85 C.
-- Cause: not isolated. The tail-copy reference tracks the tail current to 0.07 % over the
-  supply (bias_op), so the slope comes from what the twin does not cancel: the eight
-  cells against one, and the receivers' loads; at ss_cold the cells run with the least
-  tail headroom (93.5 mV).
-- Fix: none yet; on signoff/pending (supply_slope_goal). The locked supply_shift row is
-  set at tt and reads 0.5 LSB against 3.
+  at tt and ff_hot at 85 C. Each path alone moved -5.5 (a) and -6.5 (b) ps/mV at
+  ss_cold -40 C: the figure rested on the cancellation of two large terms.
+- Cause, measured part by part (the dcdl bench now follows one edge through each part,
+  benches/lib/part_times.ctl; runs of `signoff sim signoff/davit.toml dcdl` at each
+  corner and temperature, 2026-12-22 18:35-19:15, schematic, at the amplitudes in use:
+  reference 200 mV, sense 100 mV peak): three terms.
+  1. The output stages. The twin cell's outputs carried none of the array's load, so
+     the stage for b saw faster edges than the stage for a. With the twin a whole stage
+     loaded as the line's stages are at mid-code (spice/dcdl.spice, XTW), the two
+     stages move alike: -0.680 and -0.685 ps/mV at ss_cold -40 C, within 0.013 ps/mV
+     at every corner. Fixed.
+  2. The receivers, which no longer cancel at unequal amplitudes: reference minus sense
+     receiver -1.14 ps/mV at ss_cold -40 C, +0.18 at tt -40 C (each receiver -0.5 to
+     -5.3 ps/mV by itself). The receiver's redesign for AM-PM takes this (below).
+  3. The line's own stages: rp to t8 +0.52 ps/mV at ss_cold -40 C, +0.29 at tt -40 C,
+     +0.20 at ff_hot -40 C, +0.19 / +0.10 / +0.05 at 85 C, against 0.00-0.06 for the
+     twin: seven stages more. A scratch chain of loaded stages at tt -40 C
+     (build/scratch_line, code-64 load) gave 301.3 ps a stage at 1.175 V and 303.5 ps at
+     1.225 V: the tail current rises 1.77 % over the 50 mV (its drain is at vdd minus the
+     pair's Vgs) and the swing reference follows it (+1.71 %), so R_eff = swing / I is
+     held as R1 planned, but the symmetric load's delay grows as about I^0.4 at a fixed
+     R_eff. With iref trimmed so that I_tail is the same at 1.225 V, the stage read
+     301.4 ps: the tail current's supply dependence is the whole cause.
+- Fix: 1 done; 2 in the receiver; 3 needs a tail current that does not follow vdd
+  (doc/design_review.rst, "Plan: the bias generator's input branch").
 
 ### The Icarus view failed in a checkout with capitals in its path
 - Seen: the CI run of a clean clone in /tmp/ci.JKFS (2026-12-22 14:16) failed in
