@@ -68,6 +68,14 @@ def test_part_times_moved_edge(tmp_path):
     assert abs(got["pt_line"] - 1.7e-9) < 2e-12, r.stdout
 
 
+def test_part_times_receiver_leading_its_pin(tmp_path):
+    # the receiver's edge 0.1 ns before the clock's crossing (its coupling leads): rxr < 0
+    r = run_ngspice("part_times_fake.sp", tmp_path, t_rp="12.4e-9")
+    got = part_times(r)
+    assert abs(got["pt_rxr"] + 0.1e-9) < 2e-12, r.stdout
+    assert abs(got["pt_line"] - 2.6e-9) < 2e-12, r.stdout
+
+
 @pytest.mark.parametrize("defines", [
     {"t_a": "14.9e-9"},   # a before the line's last tap: not the edge that tap caused
     {"t_sp": "40e-9"},    # the sense receiver never rises in the run

@@ -2,10 +2,11 @@
 * in the run just made (read into a deck's .control block after its tran). Each edge is
 * taken after the one before it on its own path, so one edge is followed through:
 *   cs   the bench clock's rising zero crossing after 7 ns
-*   trp  the reference receiver's output rp rising through vdd/2, after cs + 0.2 ns
+*   trp  the reference receiver's output rp rising through vdd/2, after cs - 1.5 ns (the
+*        receiver may lead its pin: its input coupling advances the phase)
 *   tt8  the line's last tap, t8p - t8n rising through 0, after trp
 *   ta   the arbiter input a rising through vdd/2, after tt8
-*   tsp  the sense receiver's output sp rising through vdd/2, after cs + tsense0 + 0.2 ns
+*   tsp  the sense receiver's output sp rising through vdd/2, after cs + tsense0 - 1.5 ns
 *   ttw  the twin stage's output, tsp - tsn rising through 0, after tsp
 *   tb   the arbiter input b rising through vdd/2, after ttw
 * Sets (as `set` variables, in s): pt_rxr = trp - cs, pt_rxs = tsp - cs - tsense0 (each
@@ -25,11 +26,11 @@ let tsp = -1
 let ttw = -1
 let tb = -1
 meas tran cs when v(bclk)=0 rise=1 td=7n
-let tq = cs + 0.2e-9
+let tq = cs - 1.5e-9
 meas tran trp when v(xdut.rp)=$&vh rise=1 td=$&tq
 meas tran tt8 when v(xdut.xdcdl.t8p)=v(xdut.xdcdl.t8n) rise=1 td=$&trp
 meas tran ta when v(xdut.a)=$&vh rise=1 td=$&tt8
-let tq = cs + $tsense0 + 0.2e-9
+let tq = cs + $tsense0 - 1.5e-9
 meas tran tsp when v(xdut.sp)=$&vh rise=1 td=$&tq
 meas tran ttw when v(xdut.xdcdl.tsp)=v(xdut.xdcdl.tsn) rise=1 td=$&tsp
 meas tran tb when v(xdut.b)=$&vh rise=1 td=$&ttw

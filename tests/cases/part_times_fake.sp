@@ -32,6 +32,9 @@ end
 if $?t_t8
   alterparam t_t8=$t_t8
 end
+if $?t_rp
+  alterparam t_rp=$t_rp
+end
 reset
 tran 10p 30n
 set tsense0 = 1.4e-9
