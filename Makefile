@@ -9,13 +9,15 @@
 #   make outside-ci  runs too long for CI, recorded in doc/: the saturation case at
 #               ss_cold (override_stick), the replica loop's .op at the corners and at
 #               ff, bcs, -40 C (bias_op), each block's supply current (block_idd)
+#   make crossings  each block's shortest bench once at the four crossings of
+#               crossings/davit_cross.toml (outside CI; doc/budgets.md records the runs)
 PYTHON ?= python3
 # KLayout's Python (klayout.db and the kit's PCells) for the layout scripts
 KPYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test pytest signoff demo outside-ci check-generated clean layout-png
+.PHONY: all test pytest signoff demo outside-ci crossings check-generated clean layout-png
 
 all: logic check-generated build/gds/dcdl.gds build/pex/dcdl_sim.spice
 
@@ -59,6 +61,14 @@ outside-ci: all
 	for c in tt ss_cold ff_hot; do signoff sim signoff/davit.toml bias_op --corner $$c || exit 1; done
 	signoff sim signoff/davit.toml bias_op --corner ff_hot --at temp=-40
 	signoff sim signoff/davit.toml block_idd --corner tt
+
+CROSSINGS := ss_hot_lowv ff_hot_lowv ss_cold_bcs ff_hot_wcs
+crossings: all
+	for c in $(CROSSINGS); do \
+	  for b in bias_op replica rx_ampm pd_offset dcdl; do \
+	    signoff sim crossings/davit_cross.toml $$b --corner $$c --samples 0 || exit 1; \
+	  done; \
+	done
 
 clean:
 	rm -rf build

@@ -120,6 +120,94 @@ corner is named. Where a part is not built, the row says so and the part is on
      - logic bench: upd against the law's model, and a check independent of the model that
        the code does not move within 3 edges of upd's rise.
 
+Revision 2: cases found on the landed circuit, and the plan review's V1 to V5
+--------------------------------------------------------------------------------
+
+Cases C1 to C6 were measured on the landed circuit (schematic); V1 to V5 are the review of
+shared/architecture.md's Revision 2. Figures of the rows are in README's table (the
+clean-clone CI run named there).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, now
+   * - C1
+     - The code read the channels' amplitude as delay: the reference at 4 times the sense
+       amplitude moved the lock 7.5 LSB (tt); the bench hid it behind equal pads.
+     - serious
+     - New receiver (plan and review W1-W9 below); bench surroundings at the amplitudes in
+       use (reference 200 mV, sense 100 mV peak, single-ended).
+     - rows rx_ampm (every corner), rx_ampm_mismatch (20 samples), ampm_shift (tt; the dcdl
+       bench prints it at every corner). rx_ampm is missed at ss_cold and unmeasured at
+       ff_hot, rx_ampm_mismatch fails its settling guard: signoff/pending.
+   * - C2
+     - Supply slope 1.02 ps/mV at ss_cold -40 C, resting on the cancellation of two
+       -6 ps/mV paths.
+     - serious
+     - The dcdl bench prints each part's slope; the twin loaded as a line stage (output
+       stages cancel); receivers whose slope hardly changes with amplitude.
+     - row supply_slope (every corner at -40 and 85 C): missed at the cold end, the
+       line's tail-current term left (doc/attempts/supply_slope.md, signoff/pending).
+   * - C3
+     - The specification's low-voltage cascoded mirror was a simple mirror.
+     - serious
+     - Self-biased low-voltage cascode on the input branch and on the error amplifier's
+       bias branch; the replica's and swing reference's copies and the cell tails single.
+     - bench bias_op prints I_tail / iref at 1.08, 1.2, 1.32 V; rows r5_tail_headroom,
+       r5_diode_share, s2_amp_headroom, r1_tail_tracking.
+   * - C4
+     - Crossings: ss -40 C bcs and ff 85 C wcs missed R5.
+     - serious
+     - Error-amplifier headroom mended at ss -40 C bcs; the diode share at both is not.
+     - bias_op and replica at the four crossings (doc/budgets.md); signoff/pending
+       (crossings).
+   * - C5
+     - The replica bench's load stood in for the line; R3's step not run.
+     - serious
+     - The whole dcdl (extracted) as the load; benches/replica_step.sp.
+     - row replica_stability; the step reads 64-65 deg against 80-83 deg (vbn kicked
+       outside the loop), no row (signoff/pending, replica_step).
+   * - C6
+     - The arbiter's time offset under mismatch was not measured.
+     - serious
+     - Bench pd_offset: the arbiter with its drivers, bisection on the edge spacing.
+     - stretch row pd_offset_sigma (20 samples at tt), lib/bisect_dt.ctl tested.
+   * - V1
+     - Cascoding one of the replica and swing-reference copies makes delay follow
+       I_copy / I_rep over vdd.
+     - serious
+     - Only the input branch and the amplifier's bias branch are cascoded.
+     - spice/bias.spice (reasons beside the devices); row r1_tail_tracking; planted fault
+       tailcopy_short_l (a copy at the wrong length) caught by it.
+   * - V2
+     - AM-PM on a nominal receiver misses the offset term; a slope at equal amplitudes
+       cancels on the bench only.
+     - serious
+     - rx_ampm over 20 samples; the dcdl and loop benches at the amplitudes in use.
+     - rows rx_ampm, rx_ampm_mismatch; benches/lib/bench_sources.inc.
+   * - V3
+     - A split drawn leaf leaves a, b and clk undriven in the extraction.
+     - serious
+     - The whole dcdl drawn (layout/dcdl.py).
+     - signoff/dcdl.toml: DRC, LVS, extraction, span on the drawn line; davit.toml's
+       benches on the extraction; planted fault layout_jog_via caught by LVS.
+   * - V4
+     - The extraction slows every loop deck.
+     - serious
+     - Measured on one dcdl run first: Magic's netlist took twice the schematic's CPU; the
+       simulation view with merged fingers (layout/merge_extracted.py) takes 1.07 times.
+     - doc/budgets.md from the clean-clone run.
+   * - V5
+     - A relock reads only whole codes.
+     - minor
+     - ampm_shift from the a - b path difference at the override.
+     - row ampm_shift (bench dcdl).
+
 Plan: the receiver, revision 2
 ------------------------------
 
@@ -181,6 +269,13 @@ reference channel without the 6 dB pad (200 mV peak), the sense channel after th
 sensor model and its loss (100 mV peak), in the dcdl and loop benches; the skew row
 stays at 100 mV on both.
 
+What was built after the review: the duty loop around the CMOS output went (W1, W2,
+W5): a passive offset servo closes around three NMOS current-mode stages with rppd loads
+(linear through the crossing, their delay set by resistors and a constant-gm reference,
+so it barely follows vdd), and a built-in offset after the servo point cancels the 1/A
+lag of the last stage and the CMOS conversion (spice/rx.spice says why beside each
+device). Each finding's cover in the project as built is the last column below.
+
 Review of the receiver plan (W1 to W9)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -211,39 +306,39 @@ case in the project as it now stands.
        within 2 ps of the settled value before the first measured edge (12.5 ns) at
        every corner and amplitude, or the offset made small without a slow loop. The
        rx_ampm bench checks that its reading has settled (guard) and fails otherwise.
-     - RX_W1
+     - bench rx_ampm with benches/rx_edges.ctl's settling guard (2 ps; tests/test_rx_edges.py): the receiver as built (a passive offset servo around three current-mode stages) settles within it nominally at tt (0.86 ps) and ss_cold (1.15 ps), not at ff_hot (5.4 ps) nor under mismatch (up to 19 ps at tt): open, rows rx_ampm and rx_ampm_mismatch on signoff/pending.
    * - W2
      - A loop of finite gain leaves delta / (1 + LG) of a rise/fall asymmetry delta on
        the rising edge: 0.116 delta at 100 mV, 0.344 delta at 400 mV; at ss_cold
        fall - rise -27 / -122 ps gave a 47 ps (2 LSB) amplitude term.
      - serious
      - An integrating loop, or delta bounded open-loop at ss_cold (about 20 ps).
-     - RX_W2
+     - The servo senses a differential current-mode node (S3's outputs), not the CMOS output: no rise/fall term enters it (spice/rx.spice).
    * - W3
      - 160 MHz ripple at the gates comes with the output's phase, not the input's: 1.2 mV
        differential, 0.26-0.39 LSB of amplitude term.
      - serious
      - Budget it; a capacitor between the two filter nodes lowers the differential pole.
-     - RX_W3
+     - A 2 pF cmim between the filter nodes: differential pole near 200 kHz, about 0.2 mV of ripple at the gates (an estimate, inside the rx_ampm figure, not measured on its own; pending rx_servo).
    * - W4
      - The duty loop (poles 2 and 10 MHz, LG 10, a sampled detector, the comparator's
        delay) has about 27-34 deg of margin; a 6 dB step overshoots 36 %.
      - serious
      - A stability figure for that loop from its step response, at least 45 deg.
-     - RX_W4
+     - Not measured: the servo's margin is estimated (the filter pole dominant, the coupling's 80 MHz second); no step-response figure yet (pending rx_servo).
    * - W5
      - With no input the loop's linear gain is the comparator's: the receiver
        oscillates (24-38 MHz); the clock runs and the code moves with no reference.
      - serious
      - State the behaviour, or keep the receiver quiet with no input.
-     - RX_W5
+     - With no input a built-in offset holds the last current-mode stage 0.16 V off balance: out high, outb low, no oscillation (.op at ss_cold, scratch); not a bench row.
    * - W6
      - At ss 1.08 V -40 C a complementary stack at vdd / 2 has 29-39 mV of PMOS tail
        headroom at L = 0.4 um and 49 times less current density at L = 0.13 um: "more
        current" and a complementary pre-stage are not to be had there.
      - serious
      - Size at ss_cold first; inputs L 0.3-0.5 um; an .op check of the tails' headroom.
-     - RX_W6
+     - Sized at ss_cold first: NMOS current-mode stages with resistor loads and tails from a constant-gm reference; no .op headroom row yet (pending rx_servo).
    * - W7
      - The drive is single-ended in use (the n inputs to ground through 50 ohm): the gate
        common mode swings +-A/2, and the amplitude term is 137 ps (single-ended) against
@@ -252,18 +347,18 @@ case in the project as it now stands.
      - Every receiver bench drives single-ended, as in use; amplitudes are stated at the
        terminated pin (the bench terminates each channel in 50 ohm: reference 200 mV,
        sense 100 mV peak).
-     - benches/lib/bench_sources.inc (single-ended, terminated, amplitudes stated); RX_W7
+     - benches/lib/bench_sources.inc (single-ended, terminated, amplitudes stated); every receiver bench drives single-ended from 50 ohm, and rx_ampm steps 100 to 400 mV at the pin
    * - W8
      - "The outputs toggle at once" is wrong: the filter starts at 0 V, the receiver sits
        at a rail until about 250 ns at ss_cold and the delay drifts until about 900 ns.
      - minor
      - Correct the claim; keep the common-mode time constant short, or precharge.
-     - RX_W8
+     - The servo's common mode has no capacitor of its own and follows in ns; row rx_startup (bench startup): 45 / 126.5 / 13.7 ns at tt / ss_cold / ff_hot (signoff sim, 2026-12-22 21:00-21:10, schematic receiver).
    * - W9
      - ampm_shift read one period after the step is 2.3 LSB off; settled after 110 ns.
      - minor
      - Read the step after the receiver has settled (W1's settling rule).
-     - RX_W9
+     - The input coupling's time constant is 2 ns (the sine's start-up transient under 1 ps by 12.5 ns); ampm_shift is read in the dcdl bench's 20 ns run from .op (row ampm_shift at tt).
 
 Checked and found consistent by the reviewer: the crossed feedback is negative in both
 regimes; the loop gain and the offset residual (about 1.2 ps of sigma at 4 mV); the gate

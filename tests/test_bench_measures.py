@@ -10,11 +10,11 @@ fail, not skip, without it.
 """
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import spice_cases
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -26,13 +26,7 @@ FIGURES = ("settle_updates", "lock_code", "lock_error_lsb")
 
 
 def run_ngspice(deck, cwd, **defines):
-    exe = shutil.which("ngspice")
-    assert exe, "ngspice is not installed: this test cannot run, so it fails"
-    args = [exe, "-b"]
-    for name, value in defines.items():
-        args += ["-D", f"{name}={value}"]
-    return subprocess.run(args + [str(CASES / deck)], cwd=cwd, capture_output=True,
-                          text=True, timeout=TIMEOUT)
+    return spice_cases.run_ngspice(deck, cwd, timeout=TIMEOUT, **defines)
 
 
 def read_codes_output(r):

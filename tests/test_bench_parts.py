@@ -14,27 +14,13 @@ unlocked or short run and a garbled sequence must stop the run with no figure. n
 must be installed: the tests fail, not skip, without it.
 """
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-TIMEOUT = 60  # s; each deck runs in a few seconds
+from spice_cases import run_ngspice
+
 
 PT = re.compile(r"(pt_\w+) = (\S*)")
-
-
-def run_ngspice(deck, cwd, **defines):
-    exe = shutil.which("ngspice")
-    assert exe, "ngspice is not installed: this test cannot run, so it fails"
-    args = [exe, "-b"]
-    for name, value in defines.items():
-        args += ["-D", f"{name}={value}"]
-    return subprocess.run(args + [str(CASES / deck)], cwd=cwd, capture_output=True,
-                          text=True, timeout=TIMEOUT)
 
 
 def part_times(r):

@@ -5,27 +5,18 @@ them. A drift that has not settled, a growing drift and a missing edge must stop
 with no figure. ngspice must be installed: the tests fail, not skip, without it.
 """
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+from spice_cases import run_ngspice
+
 TIMEOUT = 60  # s; the deck runs in about a second
 
 RE = re.compile(r"(re_\w+) = (\S*)")
 
 
 def run(tmp_path, **defines):
-    exe = shutil.which("ngspice")
-    assert exe, "ngspice is not installed: this test cannot run, so it fails"
-    args = [exe, "-b"]
-    for name, value in defines.items():
-        args += ["-D", f"{name}={value}"]
-    return subprocess.run(args + [str(CASES / "rx_edges_fake.sp")], cwd=tmp_path,
-                          capture_output=True, text=True, timeout=TIMEOUT)
+    return run_ngspice("rx_edges_fake.sp", tmp_path, timeout=TIMEOUT, **defines)
 
 
 def figures(r):

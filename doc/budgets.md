@@ -1,95 +1,106 @@
 # Budgets: CPU, supply current, headroom, supply slope
 
-All figures are schematic simulations (ngspice 45, IHP SG13G2 models, estimated wire
-loads); none comes from a drawn or extracted layout yet.
+Simulated figures are from ngspice 45 with the IHP SG13G2 models. In the CI run below the
+delay line is its extracted layout (capacitance only, in layout/merge_extracted.py's
+form) and the other blocks are schematics with estimated wire loads; each section says
+which run a figure comes from.
 
 ## CPU time of each bench run
 
-From the CI run of a clean clone on 2026-12-22 (12:55-13:24, `bash .ci/run`, 8 cores):
-each run's wall time from the creation of its deck to the last write of its log, with
-signoff running up to 8 runs at once (so a run takes about 1.5 to 2 times its time on an
-idle machine: the loop at tt took 4.3 min alone, 6.3 min here). One ngspice thread a run.
+From the CI run of a clean clone on 2026-12-22 (21:36-21:54, `bash .ci/run`, 8 cores,
+commit "Receiver edges searched from 1.5 ns before the clock's crossing; ..."): each run's
+wall time from the creation of its deck to the last write of its log, with signoff
+running up to 8 runs at once. pytest (135 tests, 75 s) runs beside signoff.
 
 | bench | runs | each (min) | sum (min) |
 |---|---|---|---|
-| dcdl | 6 | 3.0-5.0 (ss_cold_temp_85 3.0, tt_temp_85 3.1, ff_hot_temp_85 3.3, ff_hot_temp_-40 3.5, tt_temp_-40 3.6, ss_cold_temp_-40 5.0) | 21.5 |
-| dcdl_dnl | 20 | 3.6-4.4 | 79.9 |
-| loop | 3 | 6.3-8.6 (tt 6.3, ss_cold 8.6, ff_hot 6.6) | 21.6 |
-| loop_supply | 1 | 10.1 | 10.1 |
-| ripple | 3 | 8.6-12.4 (tt 8.6, ss_cold 12.4, ff_hot 9.8) | 30.9 |
-| idd | 1 | 8.8 | 8.8 |
-| loop_temp | 1 | 9.1 | 9.1 |
-| rx | 20 | 0.8-1.2 | 20.4 |
-| replica | 3 | 0.0-0.1 | 0.1 |
-| startup | 3 | 3.6-4.1 (tt 3.9, ss_cold 3.6, ff_hot 4.1) | 11.6 |
-| bias_op | 3 | 0.0-0.0 | 0.1 |
-| all | 64 | | 214.1 |
+| bias_op | 3 | ff_hot 0.0, ss_cold 0.0, tt 0.0 | 0.0 |
+| dcdl | 7 | ff_hot_temp_-40 1.8, ff_hot_temp_85 1.6, ss_cold_temp_-40 2.8, ss_cold_temp_85 1.5, tt 2.1, tt_temp_-40 1.9, tt_temp_85 1.9 | 13.6 |
+| dcdl_dnl | 20 | 1.6-2.0 | 35.0 |
+| idd | 1 | tt 4.2 | 4.2 |
+| loop | 3 | ff_hot 2.9, ss_cold 5.9, tt 2.6 | 11.4 |
+| loop_supply | 1 | tt 4.7 | 4.7 |
+| loop_temp | 1 | tt 5.8 | 5.8 |
+| pd_offset | 20 | 0.1-0.1 | 1.8 |
+| replica | 3 | ff_hot 0.1, ss_cold 0.4, tt 0.1 | 0.7 |
+| ripple | 3 | ff_hot 5.7, ss_cold 9.2, tt 4.1 | 18.9 |
+| rx | 20 | 0.5-0.7 | 11.6 |
+| rx_ampm | 23 | 0.3-2.1 | 13.6 |
+| startup | 3 | ff_hot 3.3, ss_cold 2.9, tt 3.5 | 9.7 |
+| all | 108 | | 131.1 |
 
-The whole CI took 29.4 min of wall time (pip, `make all`, then pytest beside
-`signoff run`, whose spec group took 1740 s): inside the 30 min limit with little room.
-Seven runs took more than the 8 minutes a run may take: ripple at ss_cold (12.4 min),
-loop_supply (10.1), ripple at ff_hot (9.8), loop_temp (9.1), idd (8.8), loop at ss_cold
-(8.6) and ripple at tt (8.6). They are on signoff/pending (cpu_budget). What was done to
-come this far: one calibration run in the loop benches, fewer updates (loop 8, loop_supply
-and loop_temp 4 a condition, idd one block), a 50 ps largest step in the loop benches,
-reltol 1e-3 for rx and dcdl_dnl, and rx in one run. The ripple bench's 12 updates are the
-specification's.
+signoff/dcdl.toml (the drawn line alone) took about 1 min in all: DRC 7 s, LVS and
+extraction 2 s each, its span bench 6 runs of 0.3-0.7 min.
 
-## Supply current by block at tt
+The whole CI took 17.8 min of wall time (133 CPU-min): inside the 30 min limit. One run
+took more than the 8 minutes a run may take: ripple at ss_cold, 9.2 min with 8 runs at
+once (its 12 updates are the specification's); it is on signoff/pending (cpu_budget).
 
-Bench `block_idd` (`signoff sim signoff/davit.toml block_idd --corner tt`): the blocks of
-spice/davit.spice on separate supply sources, the logic as its standard-cell netlist.
-"op" is the operating point (the receivers at their trip points, no edges); "run" is the
-mean over one whole 50 ns update block (10-60 ns, override released at 5 ns).
+What made room for the extracted line: Magic's netlist holds every finger of a
+transistor as its own device and keeps the layout's dummies (669 transistors against
+257); on it one 20 ns run of the whole top took 20.5 s against 10.1 s on the schematic
+(ngspice, tt, 2026-12-22 20:25). layout/merge_extracted.py merges the fingers and leaves
+out the dummies, keeping every capacitor: 10.8 s. Both configurations simulate that form.
+The loop benches also ran faster than in the run before (loop at ss_cold 5.9 min against
+8.6 min); not isolated (the new receiver's operating point, the bias changes, and a less
+loaded machine may each count).
 
-| block | op (mA) | run (mA) | plan (mA) |
-|---|---|---|---|
-| rx, reference | 0.135 | 0.110 | 0.30 |
-| rx, sense | 0.135 | 0.110 | 0.30 |
-| bias | 0.101 | 0.101 | 0.12 |
-| dcdl (8 cells, array drivers, twin, output stages, clock driver) | 1.573 | 1.627 | 1.53 + 0.25 |
-| pd | 0.000 | 0.003 | 0.05 |
-| logic (standard cells) | 0.000 | 0.073 | 0.15 |
-| total | 1.944 | 2.024 | 2.70 |
+## Supply current at tt
 
-Row supply_current (bench `idd`, whole supply, locked, one update block): 2.028 mA at tt,
-limit 3.6 mA (the CI run above). block_idd's figures are from
-`signoff sim signoff/davit.toml block_idd --corner tt` on 2026-12-22 at 11:16.
+Row supply_current (bench idd, whole supply, locked, one update block, logic as standard
+cells): 3.45 mA against 3.6 mA (CI run above). The receivers of revision 2 draw about
+0.83 mA each at tt (0.50 mA at ss_cold, 1.26 mA at ff_hot; scratch transient of one
+receiver, 2026-12-22, schematic), against 0.11 mA for the first receiver: they took
+most of the room the first circuit left. Bench block_idd (each block on its own supply)
+was not rerun on this circuit; its figures of 2026-12-22 11:16 (first circuit: rx 0.110 mA
+each, bias 0.101, dcdl 1.627, pd 0.003, logic 0.073 mA) are no longer the circuit's.
 
 ## R5 headroom, .op of the replica loop and a cell
 
-Bench `bias_op` (`signoff sim signoff/davit.toml bias_op --corner C`, runs of 2026-12-22
-11:20-11:30), schematic; the same figures came out of the CI run of 12:55 for the three
-corners.
+Bench bias_op (CI run above for the three corners; `signoff sim signoff/davit.toml
+bias_op --corner C`, 2026-12-22 20:03-20:06, for the other figures), schematic bias and
+cells.
 
-| figure | ss_cold | tt | ff_hot | ff, bcs, -40 C | R5 rule |
-|---|---|---|---|---|---|
-| swing (V) | 0.657 | 0.646 | 0.620 | 0.623 | 0.57-0.70 |
-| cell tail Vds - Vdsat (mV) | 93.5 | 240.7 | 390.9 | 398.9 | >= 50 |
-| diode share of I at the low level (%) | 33.5 | 46.4 | 59.2 | 50.0 | >= 30 |
-| error-amp tail Vds - Vdsat (mV) | 86.0 | 120.7 | 155.4 | 128.2 | > 0 |
-| I_tail (uA) | 158.3 | 170.0 | 179.6 | 184.1 | about 170 |
-| bias block current (mA) | 0.101 | 0.111 | 0.119 | 0.120 | 0.12 |
+| figure | ss_cold | tt | ff_hot | R5 rule |
+|---|---|---|---|---|
+| swing (V) | 0.674 | 0.645 | 0.606 | 0.57-0.70 |
+| cell tail Vds - Vdsat (mV) | 82.5 | 241.3 | 401.8 | >= 50 |
+| diode share of I at the low level (%) | 38.2 | 46.2 | 55.7 | >= 30 |
+| error-amp tail Vds - Vdsat (mV) | 154.0 | 189.1 | 225.9 | >= 50 |
+| I_tail (uA) | 162.7 | 170.0 | 175.6 | about 170 |
+| I_tail / iref at 1.08 / 1.2 / 1.32 V | 16.27 / 17.03 / 17.75 | 16.32 / 17.00 / 17.63 | 16.41 / 17.01 / 17.56 | |
+| M1 Vds - Vdsat (mV) | +95 | +64 | +30 | > 0 |
+| cascode Mc Vds - Vdsat (mV) | +113 | +21 | -64 (linear) | |
+| bias block current (mA) | 0.105 | 0.112 | 0.117 | 0.12 |
 
-Outside CI, at the crossings (scratch bias runs while sizing): ss -40 C with bcs passives
-gives a swing of 0.554 V, diode share 9.1 % and error-amp tail headroom -14.6 mV; ff 85 C
-with wcs passives gives a diode share of 99.9 % (the loop saturates). Both are on
-signoff/pending (crossings).
+## Crossings (outside CI)
+
+`signoff sim crossings/davit_cross.toml BENCH --corner C --samples 0` (`make
+crossings`), 2026-12-22 21:58-22:15, delay line extracted, other blocks schematic.
+Corners: ss_hot_lowv (ss, 1.08 V, 85 C, wcs), ff_hot_lowv (ff, 1.08 V, 85 C, bcs),
+ss_cold_bcs (ss, 1.08 V, -40 C, bcs passives), ff_hot_wcs (ff, 1.32 V, 85 C, wcs passives).
+
+CROSSING_TABLE
 
 ## R1 supply tracking and slope
 
-Tail-copy over tail current (bias_op runs above, 1.08 / 1.2 / 1.32 V): 1.0014 / 1.0010 / 1.0007 at
-ss_cold, 1.0012 / 1.0008 / 1.0006 at tt, 1.0007 / 1.0005 / 1.0003 at ff_hot: it moves by
--0.069, -0.062 and -0.043 % over the range (limit 0.5 %).
+Tail-copy over tail current moves -0.047 / -0.058 / -0.032 % from 1.08 to 1.32 V at tt /
+ss_cold / ff_hot (row r1_tail_tracking, CI run above; limit 0.5 %).
 
-Supply slope of (reference path - sense path) at code 64, vdd +- 25 mV (bench `dcdl`,
-CI run of 2026-12-22 12:55, schematic):
+Supply slope of (reference path - sense path) at code 64 over a 50 mV step inside each
+corner's supply range (bench dcdl, CI run above), with each part's own slope:
 
-| corner | -40 C (ps/mV) | 85 C (ps/mV) |
-|---|---|---|
-| tt | 0.249 | 0.031 |
-| ss_cold | 1.021 | 0.465 |
-| ff_hot | 0.163 | -0.023 |
+| corner, temp | a - b | rx ref | rx sense | line rp-t8 | twin | out a | out b |
+|---|---|---|---|---|---|---|---|
+| tt -40 C | 0.282 | -0.291 | -0.293 | 0.418 | 0.124 | -0.448 | -0.435 |
+| tt 25 C | 0.139 | -0.246 | -0.244 | 0.270 | 0.120 | -0.423 | -0.413 |
+| tt 85 C | 0.051 | -0.230 | -0.211 | 0.171 | 0.097 | -0.393 | -0.387 |
+| ss_cold -40 C | 0.450 | -0.565 | -0.564 | 0.829 | 0.346 | -0.680 | -0.647 |
+| ss_cold 85 C | 0.128 | -0.466 | -0.437 | 0.363 | 0.196 | -0.559 | -0.548 |
+| ff_hot -40 C | 0.178 | -0.158 | -0.155 | 0.220 | 0.028 | -0.290 | -0.278 |
+| ff_hot 85 C | 0.010 | -0.130 | -0.112 | 0.080 | 0.048 | -0.291 | -0.287 |
 
-The goal is 0.15 in magnitude: met at 85 C at tt and ff_hot only (signoff/pending,
-supply_slope_goal). The static row supply_shift (tt only) reads 1 LSB against 3.
+The row supply_slope (at most 0.15 in magnitude) is missed at -40 C at every corner; the
+receivers and the output stages cancel; the line's eight stages against the twin's one
+are what is left (doc/attempts/supply_slope.md). The static row supply_shift (tt only)
+reads 1 LSB against 3.

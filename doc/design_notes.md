@@ -96,13 +96,66 @@ otherwise; "scratch" means a one-off deck run while sizing, not a committed benc
 - Cause: the pair's own gate capacitance loads the previous cell's taps.
 - Fix: 12u/0.25; code-0 per-cell delay 128 ps (scratch).
 
-### Receiver: 0.75 ns delay against the plan's 0.4 ns budget
+### Receiver: 0.75 ns delay against the plan's 0.4 ns budget (first receiver)
 - Seen: rx delay 754 ps at tt (1.31 ns ss_cold, 0.55 ns ff_hot; one receiver, 12 fF loads,
   scratch).
-- Cause: the comparator is gain-bandwidth limited at a 0.1 V/ns input slope (gain about
-  13 at 160 MHz); a faster first stage costs current against the supply row.
-- Fix: none yet. The delay is common to both channels and cancels in the code; it
-  matters only for the absolute delay. On signoff/pending as rx_delay_budget.
+- Cause: the Bazes comparator was gain-bandwidth limited at a 0.1 V/ns input slope.
+- Fix: the receiver of revision 2 (below): pin to rp +8 ps at tt, +202 ps at ss_cold
+  (signoff sim rx_ampm, 2026-12-22 20:00-21:20, schematic).
+
+### Receiver: the first receiver read amplitude as delay
+- Seen: the sense receiver's delay moved -154 ps from 100 to 200 mV at ss_cold 85 C
+  (ampm_shift 6.5 LSB; bench dcdl, 2026-12-22 18:45); each receiver's supply slope was
+  -5.3 (200 mV) and -4.2 (100 mV) ps/mV at ss_cold -40 C.
+- Cause: a single gain-bandwidth-limited stage that saturates between crossings, and an
+  input offset that moves a sine's crossing by Vos / (2 pi f A).
+- Fix: revision 2 (doc/design_review.rst): current-mode stages, an offset servo, a
+  built-in compensating offset. Its supply slope changes by at most 0.03 ps/mV from 100
+  to 200 mV at every corner (scratch, 50 mV steps).
+
+### Receiver: a PMOS gain chain was too weak
+- Seen: PMOS at L >= 0.25 um gave gm/Id of 5-7 and Vsg 0.63-0.85 V at 10 uA/um: stage
+  gains 1.8 and 0.95, 1.27 ns of delay, 31 % duty (scratch).
+- Fix: NMOS current-mode stages with rppd loads.
+
+### Receiver: offset by area alone was too slow
+- Seen: sigma(Vos) = 0.6 mV needs about 84 um2 in the first pair (3.9 mV um for the
+  kit's NMOS): about 130 ps of output time constant, over 1 LSB of amplitude term.
+- Fix: a passive servo holds the first three stages' offset.
+
+### Receiver: the CMOS conversion carries most of the amplitude term
+- Seen: with three or four current-mode stages the amplitude term stayed 56-88 ps at tt,
+  about 48 ps of it in the five-transistor converter and the inverters (scratch).
+- Fix: a built-in offset after the servo point (a 45 uA sink on S4's negative output),
+  which moves the crossing by Vc / (2 pi f A), the same 1/A law, the other way.
+- Left: it gives a nearly constant 60-68 ps where the lag is 48.5 (ff_hot), 67.7 (tt) and
+  89 ps (ss_cold): rx_ampm 0.53 LSB at tt, 1.08 at ss_cold (missed), over-compensated at
+  ff_hot (about -0.85 LSB, scratch). Not fixed.
+
+### Receiver: a shared bias node carried the converters' kick into the servo
+- Seen: the servo's switching null moved 10 ps from its .op null at ss_cold.
+- Cause: one undecoupled bias node for every tail; the converters' 160 MHz kick made the
+  first stages' clip levels differ by 3 %.
+- Fix: a separate diode for S1-S3 and 0.6 pF of cmim on both bias nodes: the offset at
+  S3's output fell from -4 mV to 0.13 mV.
+
+### Receiver: the servo's null moves at ff_hot and under mismatch (open)
+- Seen: switching null against .op null 5 ps at ff_hot and 100 mV, up to 19 ps under
+  mismatch at tt (bench rx_ampm's settling guard, 2 ps): rx_ampm unmeasured at ff_hot and
+  rx_ampm_mismatch failing.
+- Cause: the single-ended drive makes the first stage's clip levels unequal (+367 /
+  -321 mV at 400 mV); the constant-gm current is 2.5 times larger at ff_hot, so S3 swings
+  +-0.7 V; mismatch unbalances the clipped squares. Longer tails and an RC on the bias
+  did not fix it.
+- Fix: none yet (signoff/pending).
+
+### The receiver's edge leads the bench clock's crossing
+- Seen: the dcdl bench stopped with "part_times: an edge was not found".
+- Cause: the new receiver's coupling advances the phase 27 deg: its edge comes -0.14 ns
+  (ff_hot) to +0.2 ns (ss_cold) from its pin, before the 0.2 ns after the clock's
+  crossing where the benches looked for it.
+- Fix: benches/lib/part_times.ctl and calibrate.ctl look for rp and sp from 1.5 ns before
+  the crossing (a test places rp before it).
 
 ## Layout
 
