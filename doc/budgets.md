@@ -80,7 +80,25 @@ crossings`), 2026-12-22 21:58-22:15, delay line extracted, other blocks schemati
 Corners: ss_hot_lowv (ss, 1.08 V, 85 C, wcs), ff_hot_lowv (ff, 1.08 V, 85 C, bcs),
 ss_cold_bcs (ss, 1.08 V, -40 C, bcs passives), ff_hot_wcs (ff, 1.32 V, 85 C, wcs passives).
 
-CROSSING_TABLE
+| figure | ss_hot_lowv | ff_hot_lowv | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|
+| bias_op: diode share (%) (R5: >= 30) | 44.0 | 46.2 | **12.9** | 99.0 (loop at its limit) |
+| bias_op: error-amp tail headroom (mV) | 186.8 | 186.7 | 60.9 | 325.9 |
+| bias_op: tail-copy shift over vdd (%) | -0.053 | -0.032 | -0.021 | -0.104 |
+| replica: phase margin (deg) / crossover (MHz) | 83.4 / 8.9 | 81.5 / 11.1 | 63.5 / 26.4 | 142 / 0.31 (vbp 1.059 V, loop error 5.1 mV) |
+| rx_ampm (LSB, at most 1) | 0.18 | no figure (settling guard: 2.7 ps) | 0.49 | 0.92 |
+| pd_offset, nominal (ps) | -1.18 | -0.41 | -0.03 | -0.40 |
+| dcdl at -40 / 85 C: span (ns, >= 1.6) | 2.88 / 2.82 | 1.89 / 1.86 | 1.76 / 1.83 | **1.24 / 1.39** |
+| dcdl at -40 / 85 C: supply slope (ps/mV, within 0.15) | **0.45** / 0.13 | 0.14 / -0.03 | 0.14 / **-0.15** | **-7.19 / -3.54** |
+| dcdl at the corner's temperature: ampm_shift (LSB, at most 1) | 0.87 | **2.04** | **2.12** | 0.16 |
+
+The dcdl bench runs at -40 and 85 C at each crossing (its rows' temperatures), so the
+crossings' own temperature shows only in ampm_shift. Misses (bold): the load's diode
+share at ss -40 C with bcs passives; at ff 85 C with wcs passives the replica loop is at
+its limit (the diode half alone carries the tail current below the swing wanted there),
+the swing is no longer I_tail * R, and the line's span falls to 1.24 ns with a supply
+slope of -7 ps/mV; the loop-level AM-PM (ampm_shift) reaches 2.1 LSB at ff 1.08 V 85 C and
+at ss -40 C bcs. All are on signoff/pending (crossings).
 
 ## R1 supply tracking and slope
 
