@@ -478,10 +478,15 @@ its figures (signoff/pending; the attempts are in doc/attempts/supply_slope.md).
 Departures from the plan
 ------------------------
 
-- Bias mirror: the plan's wide-swing cascode is replaced by a simple diode-connected mirror
-  with an rppd link (its M1 sat in triode at every corner; doc/design_notes.md). The
-  current ratio now moves with corner; the swing is held by the tail-copy reference (R1),
-  which follows it.
+- Bias mirror: the first circuit's simple diode-connected mirror (the plan's wide-swing
+  cascode sat in triode) is replaced in revision 2 by the specified low-voltage cascoded
+  mirror, self-biased from iref through an rppd; at ff_hot its cascode runs in its linear
+  region and still holds M1's drain (doc/design_notes.md).
+- Receiver: not the plan's Bazes comparator with its output's duty held by a loop, but
+  current-mode stages under an offset servo with a built-in offset against the amplitude
+  term (review W1-W9 above, and what was built after it).
+- Simulation of the drawn line: Magic's netlist with each transistor's fingers merged and
+  the layout's dummies left out (layout/merge_extracted.py), for CPU (V4).
 - Error amp: PMOS pair instead of the plan's long-L NMOS pair (S2).
 - Loop bench: one calibration run at the called-for code (70) instead of codes 0, 127 and
   64, and 10 updates instead of 14 (R8); ripple bench without a quiet run (its quiet code
