@@ -46,7 +46,9 @@ drivers on top, the output stages and clock driver below; 269.5 x 121 um.
 
 From `bash .ci/run` in a clean clone (a path with capitals) on 2026-12-22, 21:36-21:54,
 at commit "Receiver edges searched from 1.5 ns before the clock's crossing; ..."; the
-tables are the run's spec/table.md of each configuration, with signoff's words "on the
+tables are the run's spec/table.md of each configuration (the next clean-clone run,
+22:11-22:29 at commit "Crossings run for every block and recorded", wrote the same
+table), with signoff's words "on the
 schematic" dropped from the status column: in `signoff/davit.toml` the delay line is its
 **extracted layout** (capacitance only, layout/merge_extracted.py's form) and the other
 blocks (rx, bias, pd) are **schematics** with estimated wire loads, so every transistor

@@ -35,6 +35,8 @@ extraction 2 s each, its span bench 6 runs of 0.3-0.7 min.
 The whole CI took 17.8 min of wall time (133 CPU-min): inside the 30 min limit. One run
 took more than the 8 minutes a run may take: ripple at ss_cold, 9.2 min with 8 runs at
 once (its 12 updates are the specification's); it is on signoff/pending (cpu_budget).
+The next clean-clone run (22:11-22:29, commit "Crossings run for every block and
+recorded", same benches) took 17.5 min; ripple at ss_cold took 8.0 min there.
 
 What made room for the extracted line: Magic's netlist holds every finger of a
 transistor as its own device and keeps the layout's dummies (669 transistors against
