@@ -12,7 +12,7 @@ rx_ampm: one receiver's delay at 100 and 400 mV peak (AM-PM), in LSB of the corn
 *  3. apk = 100 mV, code 127, 20 ns: the line's delay rp -> a at the first edge; the LSB of
 *     this corner (and sample) is (line delay at 127 - at 0) / 127, as in the dcdl bench.
 * Figures: rx_d100_ns and rx_d400_ns (pin's rising zero crossing to rp at vdd/2; negative
-* when the coupling network's phase lead exceeds the receiver's delay), ampm_ps = d100 -
+* when the coupling network's phase advance exceeds the receiver's delay), ampm_ps = d100 -
 * d400, ampm_signed_lsb = ampm_ps / lsb, ampm_lsb = its magnitude (row rx_ampm),
 * ampm_settled_lsb (the same from the settled estimates), settle_ps (the larger of the two
 * runs' distance from settled), lsb_ps. Under mismatch the row rx_ampm_mismatch takes the

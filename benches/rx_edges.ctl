@@ -3,7 +3,8 @@
 * The deck's input pin is node pin (a sine about 0 V) and the receiver's true output is
 * node rp. For the input's rising zero crossings after 12.4, 24.9 and 37.4 ns (i1..i3),
 * dk = the first rising crossing of rp through vdd/2 after ik - 1.5 ns, minus ik (the
-* receiver may lead its pin: its coupling network advances the phase). A dk outside
+* receiver's edge may come before its pin's crossing: its coupling network advances the
+* phase). A dk outside
 * -1.5 to +3 ns means that the edge that belongs to ik is missing.
 * Settling (W1 of the design review): the reading is d1, the edge a bench that starts from
 * .op measures at 12.5 ns. With s1 = d2 - d1 and s2 = d3 - d2: when both move the same way

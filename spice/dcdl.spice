@@ -15,7 +15,8 @@
 * The drawn dummies (a dummy cell at each end of the stage row, a ring of dummy units round
 * the array) have every terminal on one rail (MOS on vdd or vss, both plates on vss), so LVS
 * drops them as shorted and they need no line here; they load no live net.
-* 127 units a side, 6.6 fF each (tt span 2.2-2.3 ns extracted, at 170 uA a cell).
+* 127 units a side, 6.6 fF each (tt span 2.31-2.38 ns at 85 / 25 / -40 C, bench dcdl on the
+* extracted line, CI run of 2026-12-22 21:36-21:54; 170 uA a cell).
 .include dcdl_stage.spice
 .include dcdl_out.spice
 .subckt dcdl rp rn sp sn c0 c1 c2 c3 c4 c5 c6 vbn vbp a b clk vdd vss

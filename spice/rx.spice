@@ -8,7 +8,8 @@
 *
 * Why this form (doc/design_notes.md, receiver revision 2): a comparator's delay falls as
 * the input grows, because its stages need a finite overdrive-time product before they
-* switch; the landed single-stage comparator moved 154 ps from 100 to 200 mV peak. Here:
+* switch; the first (single-stage) comparator moved 154 ps from 100 to 200 mV peak (bench
+* dcdl, ss_cold 85 C, 2026-12-22 18:45, schematic). Here:
 *  - S1-S4 are NMOS current-mode stages (rppd loads): each is linear through the
 *    crossing and fast (resistive loads, a few tens of ps each), and their delay does
 *    not depend on the supply (tails from a constant-gm reference, loads are resistors).
@@ -23,7 +24,8 @@
 *    than a 400 mV one at tt) is cancelled by a built-in offset of opposite sign: Ix
 *    pulls a4n down, so a4 switches before the input's zero crossing by Vc / (2 pi f A),
 *    the same 1/A law. The servo does not see it (it senses a3). The cancellation follows
-*    the corners only in part: rx_ampm reads +0.53 LSB at tt, +1.08 at ss_cold.
+*    the corners only in part: rx_ampm reads +0.515 LSB at tt, +1.045 at ss_cold (bench
+*    rx_ampm, CI run of 2026-12-22 21:36-21:54, schematic receiver, extracted line).
 * Figures: benches/rx_ampm.sp (rx_ampm, rx_ampm_mismatch), benches/dcdl.sp (supply slope
 * per receiver, ampm_shift), benches/rx.sp (skew), benches/startup.sp (rx_ns).
 *
@@ -41,7 +43,7 @@ XRB vdd op vss rppd w=1u l={rl*1u/260} b=0
 *
 * Coupling: 1.2 pF of cmim (28.3 um square) into 1.6 kOhm (rppd 1 x 6.15 um): time
 * constant about 2 ns (with the gate), so the transient of a sine that starts at 0 V is
-* down to 1 ps by 12.5 ns (W1); corner 80 MHz, 0.89 of the input and 27 deg of phase lead
+* down to 1 ps by 12.5 ns (W1); corner 80 MHz, 0.89 of the input and 27 deg of phase advance
 * at 160 MHz, the same at every amplitude. Both inputs see the same network.
 XCP inp gp cap_cmim w=28.3u l=28.3u
 XCN inn gn cap_cmim w=28.3u l=28.3u

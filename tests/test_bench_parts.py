@@ -55,7 +55,7 @@ def test_part_times_moved_edge(tmp_path):
 
 
 def test_part_times_receiver_leading_its_pin(tmp_path):
-    # the receiver's edge 0.1 ns before the clock's crossing (its coupling leads): rxr < 0
+    # the receiver's edge 0.1 ns before the clock's crossing (its coupling advances the phase): rxr < 0
     r = run_ngspice("part_times_fake.sp", tmp_path, t_rp="12.4e-9")
     got = part_times(r)
     assert abs(got["pt_rxr"] + 0.1e-9) < 2e-12, r.stdout

@@ -36,7 +36,7 @@ def test_settled_positive_delay(tmp_path):
 
 
 def test_geometric_drift_negative_delay(tmp_path):
-    # the receiver leads its pin; steps -0.5 then -0.25 ps: the end is -151 ps, 1 ps away
+    # the receiver's edge comes before its pin's crossing; steps -0.5 then -0.25 ps: the end is -151 ps, 1 ps away
     got = figures(run(tmp_path, d1="-150e-12", d2="-150.5e-12", d3="-150.75e-12"))
     assert abs(got["re_d1"] + 150e-12) < 0.05e-12, got
     assert abs(got["re_dinf"] + 151e-12) < 0.05e-12, got

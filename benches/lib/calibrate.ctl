@@ -22,8 +22,8 @@ let cr = -1
 meas tran cs when v(bclk)=0 rise=1 td=7n
 let tsrc = cs + 0.2e-9
 meas tran ca when v(xdut.a)=$&vh rise=1 td=$&tsrc
-* rp from 1.5 ns before the clock's crossing: the receiver may lead its pin (its input
-* coupling advances the phase)
+* rp from 1.5 ns before the clock's crossing: the receiver's edge may come before its
+* pin's zero crossing (its input coupling advances the phase)
 let tsrr = cs - 1.5e-9
 meas tran cr when v(xdut.rp)=$&vh rise=1 td=$&tsrr
 if cs < 0 | ca < 0 | cr < 0

@@ -3,7 +3,8 @@
 * taken after the one before it on its own path, so one edge is followed through:
 *   cs   the bench clock's rising zero crossing after 7 ns
 *   trp  the reference receiver's output rp rising through vdd/2, after cs - 1.5 ns (the
-*        receiver may lead its pin: its input coupling advances the phase)
+*        receiver's edge may come before its pin's zero crossing: its input coupling
+*        advances the phase)
 *   tt8  the line's last tap, t8p - t8n rising through 0, after trp
 *   ta   the arbiter input a rising through vdd/2, after tt8
 *   tsp  the sense receiver's output sp rising through vdd/2, after cs + tsense0 - 1.5 ns

@@ -149,7 +149,7 @@ otherwise; "scratch" means a one-off deck run while sizing, not a committed benc
   did not fix it.
 - Fix: none yet (signoff/pending).
 
-### The receiver's edge leads the bench clock's crossing
+### The receiver's edge comes before the bench clock's crossing
 - Seen: the dcdl bench stopped with "part_times: an edge was not found".
 - Cause: the new receiver's coupling advances the phase 27 deg: its edge comes -0.14 ns
   (ff_hot) to +0.2 ns (ss_cold) from its pin, before the 0.2 ns after the clock's
@@ -172,7 +172,8 @@ otherwise; "scratch" means a one-off deck run while sizing, not a committed benc
 
 ### Differential coupling of the cell outputs
 - Seen: outp and outn 0.3 um apart coupled 8 fF a node, doubled by the differential swing.
-- Fix: 1.6 um apart with vbp between them, inp and inn 1 um apart: 3.2 fF.
+- Fix: 1.6 um apart with vbp between them, inp and inn 1 um apart: 3.2 fF (signoff extract
+  while drawing, 2026-12-22, Magic's netlist).
 
 ### The tap nodes carry more wiring than estimated (not fixed)
 - Seen: about 28 fF of wiring on each tap node (9.3 fF of it plate to substrate) against
@@ -229,6 +230,20 @@ otherwise; "scratch" means a one-off deck run while sizing, not a committed benc
 - Seen: calibration figures vanished in the next run of a deck.
 - Cause: each `tran` makes a new plot; a `let` vector of an earlier one is not seen.
 - Fix: values are carried as `set` variables (`set x = "$&vec"`, used as `$x`).
+- Met again (revision 2): the dcdl bench's supply step read 25 mV instead of 50 mV at tt
+  (signoff sim dcdl --corner tt --at temp=-40, 2026-12-22 18:55): the step's ends were
+  vectors of run 3's plot, unseen after the low end's run, so the high end ran at the
+  corner's vdd. They are `set` variables now, and the deck stops when the step is under
+  40 mV.
+
+### A failed measurement left a stale figure
+- Seen: with the node late missing, the bisection deck printed dt_turn = -29.998 ps
+  (tests/cases/bisect_nolate.sp, ngspice, 2026-12-22 19:10); ngspice goes on after a
+  failed `let`, and a `set` variable keeps its old value, so a figure can come from an
+  earlier run.
+- Fix: every measured value starts at -1 and is checked (lib/part_times.ctl,
+  bisect_dt.ctl, calibrate.ctl, calibrate_code.ctl, lock_mean.ctl); a failure prints an
+  ERROR line and quits with status 1, and the tests feed each a missing or garbled input.
 
 ### `>` in `let` is a redirect
 - Seen: `let f = a > b` wrote a file named `b`.
