@@ -11,13 +11,20 @@
 #               ff, bcs, -40 C (bias_op), each block's supply current (block_idd)
 #   make crossings  each block's shortest bench once at the four crossings of
 #               crossings/davit_cross.toml (outside CI; doc/budgets.md records the runs)
+#   make datasheet-runs  the datasheet's runs outside CI (rx_sweep at tt, ss_cold, ff_hot)
+#               into build/datasheet/
+#   make datasheet-plots RUN=<signoff output of a CI run> LABEL="<that run's name>"
+#               doc/datasheet_*.png through scripts/datasheet_plots.py
+#   make flow   the logic through the kit's OpenROAD flow (flow/run.sh) into build/flow/,
+#               and its three figures (signoff runs it as bench flow)
 PYTHON ?= python3
 # KLayout's Python (klayout.db and the kit's PCells) for the layout scripts
 KPYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test pytest signoff demo outside-ci crossings check-generated clean layout-png
+.PHONY: all test pytest signoff demo outside-ci crossings check-generated clean layout-png flow \
+	datasheet-runs datasheet-plots
 
 all: logic check-generated build/gds/dcdl.gds build/pex/dcdl_sim.spice
 
@@ -69,6 +76,21 @@ crossings: all
 	    signoff sim crossings/davit_cross.toml $$b --corner $$c --samples 0 || exit 1; \
 	  done; \
 	done
+
+flow:
+	bash flow/run.sh
+
+datasheet-runs: all
+	mkdir -p build/datasheet/rx_sweep
+	for c in tt ss_cold ff_hot; do \
+	  signoff sim signoff/davit.toml rx_sweep --corner $$c || exit 1; \
+	  rm -rf build/datasheet/rx_sweep/$$c; \
+	  cp -r build/signoff/davit.sim.rx_sweep/spec/rx_sweep/$$c build/datasheet/rx_sweep/$$c; \
+	done
+
+datasheet-plots:
+	@test -n "$(RUN)" -a -n "$(LABEL)" || { echo "make datasheet-plots RUN=... LABEL=..."; exit 2; }
+	$(PYTHON) scripts/datasheet_plots.py $(RUN) "$(LABEL)" build/datasheet/rx_sweep
 
 clean:
 	rm -rf build

@@ -6,8 +6,9 @@ dcdl_span: span of the drawn delay line alone, code 0 to code 127
 * vdd sets vbn and vbp; a and b drive the arbiter (spice/pd.spice); clk drives 40 fF, the
 * logic's clock pins with their wire. The code pins are held at 0 or 127 (alterparam cb).
 * d = delay from rp's rising edge to a's next rising edge, each at vdd/2, on the third
-* reference period (rp at about 12.9 ns; a line delay past 7 ns leaves a unmeasured and
-* the run fails).
+* reference period (rp at about 12.9 ns), in lib/line_span.ctl. A delay longer than the
+* 6.25 ns period would read one period short (a's next edge is then the one of rp's edge
+* before): d(127) is 4.3-4.4 ns at tt, -40 and 85 C.
 * Figures: span_ns = d(127) - d(0); delay0_ns = d(0); lsb_ps = span / 127.
 .param cb=0
 Vdd vdd 0 {vdd}
@@ -46,27 +47,8 @@ Xpd a b late vdd 0 pd
 Cclk clk 0 40f
 .save v(rp) v(a) v(vdd)
 .control
-let vh = 0
-tran 20p 20n
-let vh = 0.5*v(vdd)[0]
-meas tran tr0 when v(rp)=$&vh rise=1 td=12n
-meas tran ta0 when v(a)=$&vh rise=1 td=$&tr0
-let d0 = ta0 - tr0
-set d0s = "$&d0"
-alterparam cb=1
-reset
-tran 20p 20n
-let vh = 0.5*v(vdd)[0]
-meas tran tr1 when v(rp)=$&vh rise=1 td=12n
-meas tran ta1 when v(a)=$&vh rise=1 td=$&tr1
-let d1 = ta1 - tr1
-let span_ns = (d1 - $d0s)*1e9
-let delay0_ns = $d0s*1e9
-let lsb_ps = span_ns*1e3/127
-echo "span_ns = $&span_ns"
-echo "delay0_ns = $&delay0_ns"
-echo "lsb_ps = $&lsb_ps"
-let delay127_ns = d1*1e9
-echo "delay127_ns = $&delay127_ns"
+set tstep = 20p
+set tstop = 20n
+.include lib/line_span.ctl
 .endc
 .end

@@ -3,7 +3,8 @@ idd: supply current at typical, locked, with the logic as the kit's standard cel
 * transistor level). Calibration (lib/calibrate_code.ctl) sets the sensor to call for code 64;
 * then override 64, release at 10 ns, 2 updates. The current is the mean of the whole
 * supply current (all blocks, the bench's 10 uA reference included) from the first rising
-* edge of upd to the second: one whole block of 8 reference periods, holding one update.
+* edge of upd to the second: one whole block of 8 reference periods, holding one update
+* (lib/update_current.ctl).
 * Figures: supply_ma; lock_code (mean of updates 1-2, one period of the two-code cycle,
 * for the cross-check with the cosim loop benches). Two updates, not four: with the logic
 * at transistor level this run costs about 2 CPU s a simulated ns (doc/budgets.md).
@@ -34,13 +35,8 @@ if nread < 2
   echo "ERROR: only $&nread updates read"
   quit 1
 end
-let vh = 0.5*v(vdd)[length(v(vdd))-1]
-meas tran tu1 when v(upd)=$&vh rise=1 td=10e-9
-meas tran tu2 when v(upd)=$&vh rise=2 td=10e-9
-meas tran iavg avg i(vdd) from=$&tu1 to=$&tu2
-let supply_ma = -iavg*1e3
+.include lib/update_current.ctl
 let lock = mean(codes[1,2])
-echo "supply_ma = $&supply_ma"
 echo "lock_code = $&lock"
 .endc
 .end

@@ -41,7 +41,9 @@ def deck():
         "* line and after the last one left it. Sequence: " + " ".join(map(str, CODES)) + ".",
         "* da(code) = delay from the source's rising zero crossing to a's rising edge in the",
         "* code's last period. LSB = (da(127) - da(0)) / 127; DNL at carry 16k = (da(16k) -",
-        "* da(16k - 1)) / LSB - 1. Figure: carry_dnl_lsb, the worst (lowest) of the seven.",
+        "* da(16k - 1)) / LSB - 1 (lib/carry_dnl.ctl). Figure: carry_dnl_lsb, the worst",
+        "* (lowest) of the seven. Each da starts at -1 (a failed meas keeps the value it had),",
+        "* so a missing edge reads below 0 and stops the run.",
         "* reltol stays at signoff/davit.toml's 1e-3: at tt with no mismatch the eight carry",
         "* DNLs moved by at most 0.04 LSB from 1e-4, for 40 % less CPU. Each code is held two",
         "* periods and the second is measured: measuring the first moved them by up to 0.39 LSB.",
@@ -50,25 +52,16 @@ def deck():
         ".include ../build/logic/davit_logic_vl.spice",
         ".param ovr=1 tpre=2n",
     ]
-    names = []
     for bit in range(7):
         lines.append(f"Vd{bit} ovr_code{bit} 0 pwl({bit_pwl(bit)})")
     lines += [".save v(vdd) v(xdut.a)", ".control", f"tran 20p {stop:g}n",
               "let vh = 0.5*v(vdd)[length(v(vdd))-1]"]
     for code, edge in measured_edges():
         name = f"da{code}"
-        names.append(name)
+        lines.append(f"let {name} = -1")
         lines.append(f"meas tran {name} when v(xdut.a)=$&vh rise=1 td={edge * PERIOD_NS + 0.2:g}n")
         lines.append(f"let {name} = {name} - {edge * PERIOD_NS:g}e-9")
-    lines.append("let lsb = (da127 - da0)/127")
-    lines.append("let worst = 1e3")
-    for k in range(1, 8):
-        lines.append(f"let dnl{16*k} = (da{16*k} - da{16*k-1})/lsb - 1")
-        lines.append(f"echo \"dnl at carry {16*k}: $&dnl{16*k}\"")
-        lines.append(f"if dnl{16*k} < worst")
-        lines.append(f"  let worst = dnl{16*k}")
-        lines.append("end")
-    lines += ["let lsb_ps = lsb*1e12", 'echo "lsb_ps = $&lsb_ps"', 'echo "carry_dnl_lsb = $&worst"', ".endc", ".end"]
+    lines += [".include lib/carry_dnl.ctl", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -10,10 +10,10 @@ override_stick: the loop released at code 0 against a sensor that calls for code
 * at 127 until 30 ns, at 0 until the release at 40 ns, 9 updates. (With 127 only until
 * 20 ns and the release at 25 ns the code rose from 0 at the first update, so late was
 * not held at 1 there: that run did not reach the case.)
-* Figures: stuck_updates (updates 1-7 that read 0: 7 when the arbiter is frozen, fewer
-* when it precharged and the loop left 0 itself), reload_code (the code at update 8),
-* climb_codes (code at update 9 minus code at update 8: positive when the loop climbs
-* towards 126 again) and end_code.
+* Figures (lib/stick_codes.ctl): stuck_updates (updates 1-7 that read 0: 7 when the
+* arbiter is frozen, fewer when it precharged and the loop left 0 itself), reload_code
+* (the code at update 8), climb_codes (code at update 9 minus code at update 8: positive
+* when the loop climbs towards 126 again) and end_code.
 Vdd vdd 0 {vdd}
 .include lib/davit_bench.inc
 .include ../build/logic/davit_logic_vl.spice
@@ -44,24 +44,6 @@ tran $tstep 530n
 set nupd = 9
 set tfrom = 40e-9
 .include lib/read_codes.ctl
-if nread < 9
-  echo "ERROR: only $&nread updates read"
-  quit 1
-end
-let stuck = 0
-let k = 1
-while k <= 7
-  if codes[k] eq 0
-    let stuck = stuck + 1
-  end
-  let k = k + 1
-end
-let reload = codes[8]
-let climb = codes[9] - codes[8]
-let endcode = codes[9]
-echo "stuck_updates = $&stuck"
-echo "reload_code = $&reload"
-echo "climb_codes = $&climb"
-echo "end_code = $&endcode"
+.include lib/stick_codes.ctl
 .endc
 .end

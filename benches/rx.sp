@@ -3,9 +3,10 @@ rx: skew between the two receivers at 100 mV peak, in LSB of the line
 * delay set to one period of the 160 MHz clock, so that both receivers see the same sine
 * through equal networks (the pads and terminations are the same). With the override at
 * code 0, skew_ps is the sense receiver's output (sp) rising edge at half supply minus the
-* reference receiver's (rp), each the mean over two edges after 37.6 ns, when the coupling networks
-* have settled (time constant about 2 ns; the offset servo's drift under mismatch is not settled
-* there: spice/rx.spice); da0 is the delay from the bench clock's rising zero
+* reference receiver's (rp), the mean over rp's first two edges after 37.6 ns, when the
+* coupling networks have settled (time constant about 2 ns; the offset servo's drift under
+* mismatch is not settled there: spice/rx.spice), each sp edge the one within half a period
+* of its rp edge (lib/rx_skew.ctl); da0 is the delay from the bench clock's rising zero
 * crossing to a's rising edge. At 45 ns the override steps to code 127 (after the last
 * measured edge, the receivers' second at about 44.5 ns, and before the reference edge of
 * the crossing at 50 ns enters the line); that edge gives da127, and so the LSB.
@@ -33,25 +34,6 @@ Vo6 ovr_code6 0 pwl(0 0 45n 0 45.1n {vdd})
 alterparam tsense=6.25e-9
 reset
 tran 20p 56n
-let vh = 0.5*v(vdd)[length(v(vdd))-1]
-meas tran r1 when v(xdut.rp)=$&vh rise=1 td=37.6n
-meas tran s1 when v(xdut.sp)=$&vh rise=1 td=37.6n
-meas tran r2 when v(xdut.rp)=$&vh rise=2 td=37.6n
-meas tran s2 when v(xdut.sp)=$&vh rise=2 td=37.6n
-meas tran cs when v(bclk)=0 rise=1 td=37.4n
-let tsrc = cs + 0.2e-9
-meas tran ca when v(xdut.a)=$&vh rise=1 td=$&tsrc
-let skew = ((s1 - r1) + (s2 - r2))/2
-let d0 = ca - cs
-meas tran cs127 when v(bclk)=0 rise=1 td=49.9n
-let tsrc = cs127 + 0.2e-9
-meas tran ca127 when v(xdut.a)=$&vh rise=1 td=$&tsrc
-let lsb = (ca127 - cs127 - d0)/127
-let lsb_ps = lsb*1e12
-let skew_ps = skew*1e12
-let skew_lsb = skew/lsb
-echo "lsb_ps = $&lsb_ps"
-echo "skew_ps = $&skew_ps"
-echo "skew_lsb = $&skew_lsb"
+.include lib/rx_skew.ctl
 .endc
 .end

@@ -37,8 +37,9 @@ corner is named. Where a part is not built, the row says so and the part is on
        register before the adder.
      - logic bench (tb/davit_logic_tb.sv, row logic_bench); loop bench prints the code
        after each update: 65 ... 70, then 69/70 (two-code cycle; CI run of 2026-12-22 12:55,
-       every corner, schematic). The model's latency test
-       is not built (model on pending).
+       every corner, schematic). tests/test_model.py runs the law of model/davit_model.py:
+       with no noise and zero latency the code cycles over two codes, sigma 0.50 LSB; with
+       one update of latency over 68..71, sigma 0.957 LSB (sqrt(5.5/6)).
    * - R3
      - Breaking the replica loop with L and C at the amp output reads about 89 deg for a
        loop with 35-45 deg.
@@ -306,7 +307,7 @@ case in the project as it now stands.
        within 2 ps of the settled value before the first measured edge (12.5 ns) at
        every corner and amplitude, or the offset made small without a slow loop. The
        rx_ampm bench checks that its reading has settled (guard) and fails otherwise.
-     - bench rx_ampm with benches/rx_edges.ctl's settling guard (2 ps; tests/test_rx_edges.py): the receiver as built (a passive offset servo around three current-mode stages) settles within it nominally at tt (0.86 ps) and ss_cold (1.15 ps), not at ff_hot (5.4 ps) nor under mismatch (up to 19 ps at tt): open, rows rx_ampm and rx_ampm_mismatch on signoff/pending.
+     - bench rx_ampm with benches/rx_edges.ctl's settling guard (2 ps; tests/test_rx_edges.py): the receiver as built (a passive offset servo around three current-mode stages, 8 pF between the filter nodes) settles within it nominally at tt (0.15 ps), ss_cold (0.73 ps) and ff_hot (0.17 ps) (signoff sim, 2026-12-22 23:38-23:41, schematic), not under mismatch (4 of 20 samples at tt still moving: the servo's loop gain differs at .op and in switching, doc/attempts/rx_ampm.md): open, row rx_ampm_mismatch on signoff/pending.
    * - W2
      - A loop of finite gain leaves delta / (1 + LG) of a rise/fall asymmetry delta on
        the rising edge: 0.116 delta at 100 mV, 0.344 delta at 400 mV; at ss_cold
@@ -319,7 +320,7 @@ case in the project as it now stands.
        differential, 0.26-0.39 LSB of amplitude term.
      - serious
      - Budget it; a capacitor between the two filter nodes lowers the differential pole.
-     - A 2 pF cmim between the filter nodes: differential pole near 200 kHz, about 0.2 mV of ripple at the gates (an estimate, inside the rx_ampm figure, not measured on its own; pending rx_servo).
+     - An 8 pF cmim between the filter nodes: differential pole near 50 kHz, the ripple at the gates four times smaller than with the first 2 pF (an estimate, inside the rx_ampm figure, not measured on its own; pending rx_servo).
    * - W4
      - The duty loop (poles 2 and 10 MHz, LG 10, a sampled detector, the comparator's
        delay) has about 27-34 deg of margin; a 6 dB step overshoots 36 %.
@@ -353,7 +354,7 @@ case in the project as it now stands.
        at a rail until about 250 ns at ss_cold and the delay drifts until about 900 ns.
      - minor
      - Correct the claim; keep the common-mode time constant short, or precharge.
-     - The servo's common mode has no capacitor of its own and follows in ns; row rx_startup (bench startup): 45 / 126.5 / 13.7 ns at tt / ss_cold / ff_hot (signoff sim, 2026-12-22 21:00-21:10, schematic receiver).
+     - The servo's common mode has no capacitor of its own (its filter capacitor is between the two nodes); row rx_startup (bench startup): 44.9 / 163.9 / 7.2 ns at tt / ss_cold / ff_hot (signoff sim, 2026-12-22 23:50-23:55, schematic receiver).
    * - W9
      - ampm_shift read one period after the step is 2.3 LSB off; settled after 110 ns.
      - minor
@@ -488,6 +489,21 @@ Departures from the plan
 - Simulation of the drawn line: Magic's netlist with each transistor's fingers merged and
   the layout's dummies left out (layout/merge_extracted.py), for CPU (V4).
 - Error amp: PMOS pair instead of the plan's long-L NMOS pair (S2).
+- Bench model (model/run_model.py, model/blocks.py, model/davit_model.py):
+  200,000 updates of the law, not 20,000: with ripple near half an LSB the code hops
+  between limit cycles seldom, and at 20,000 ten seeds spread 0.03 LSB against the 0.02
+  the figure must hold to (tests/test_model.py shows two seeds within 0.02). The table
+  from bit weights is anchored at the calibration code (70): each weight is measured
+  alone from code 0, and their sum missed the line by 0.66 LSB at code 70 at ss_cold
+  (table_error_cal_lsb; model_mean_code_table, the mean the table alone gives, is printed
+  beside the row's figure). The transistors' four-update lock starts from the called-for
+  code 70, set by its own calibration as in the loop bench, not from the model's
+  prediction: waiting for the table run would put the two longest runs in series (8 min
+  at ss_cold). code_sigma_lsb is the quiet-supply figure (dither, jitter, the static
+  offset at one sigma); code_sigma_ripple_lsb, with the ripple row's square added, is
+  printed beside it. The receiver skew and arbiter offset sigmas come from 6 and 8
+  mismatch samples at each corner inside the bench (about 30 % uncertain each), not the
+  20-sample rows at tt.
 - Loop bench: one calibration run at the called-for code (70) instead of codes 0, 127 and
-  64, and 10 updates instead of 14 (R8); ripple bench without a quiet run (its quiet code
+  64, and 8 updates instead of 14 (R8); ripple bench without a quiet run (its quiet code
   is the called-for code 64, which reads the excursion up to 1 LSB high).

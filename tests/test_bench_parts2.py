@@ -1,0 +1,336 @@
+"""Tests of the control-language parts of the top-level benches, run in ngspice on decks
+with known answers (tests/cases/):
+- benches/lib/rx_skew.ctl: rx's skew_ps, skew_lsb and lsb_ps (rx_skew_fake.sp), with each
+  sense edge paired to its reference edge within half a period, on both sides of the
+  37.6 ns start of the measurement;
+- benches/lib/carry_dnl.ctl: dcdl_dnl's DNL at each carry and the worst
+  (carry_dnl_fake.sp), and benches/make_dnl_deck.py's deck: each measured edge comes
+  with the code the deck names it for, held from a period before it;
+- benches/lib/line_span.ctl: the drawn line's span_ns, delay0_ns, lsb_ps and delay127_ns
+  (line_span_fake.sp);
+- benches/lib/stick_codes.ctl: override_stick's figures from a code sequence
+  (stick_seq.sp);
+- benches/lib/update_current.ctl: idd's supply_ma (update_current_fake.sp);
+- benches/lib/bias_settle.ctl and rx_toggle.ctl: startup's bias_ns and rx_ns
+  (startup_fake.sp).
+A missing edge, a short or garbled sequence, a dead receiver and a result that cannot
+be must stop the run with an ERROR line and no figure. ngspice must be installed: the
+tests fail, not skip, without it.
+"""
+import importlib.util
+import re
+from pathlib import Path
+
+import pytest
+
+from spice_cases import run_ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def figure(stdout, name):
+    """The value printed as 'name = value' (one such line at most), or None."""
+    found = re.findall(rf"^{name} = (\S+)$", stdout, re.M)
+    assert len(found) <= 1, stdout
+    return float(found[0]) if found else None
+
+
+def failed(r, part, *names):
+    """The run stopped on an ERROR line of the part, with status 1 and none of the figures."""
+    return (f"ERROR: {part}" in r.stdout and r.returncode == 1
+            and all(figure(r.stdout, n) is None for n in names))
+
+
+# ---- rx_skew.ctl ----
+
+SKEW = ("skew_ps", "skew_lsb", "lsb_ps")
+
+
+def test_rx_skew_known_answer(tmp_path):
+    r = run_ngspice("rx_skew_fake.sp", tmp_path)
+    assert "ERROR" not in r.stdout, r.stdout
+    assert figure(r.stdout, "skew_ps") == pytest.approx(22, abs=0.05)
+    assert figure(r.stdout, "lsb_ps") == pytest.approx(20, abs=0.01)
+    assert figure(r.stdout, "skew_lsb") == pytest.approx(1.1, abs=0.005)
+
+
+@pytest.mark.parametrize("tr", ["38.3n", "37.59n"])
+def test_rx_skew_mean_of_two_unequal_pairs(tmp_path, tr):
+    # 20 and 30 ps: the mean, 25, whichever pair comes first (not one of them, not the sum)
+    r = run_ngspice("rx_skew_fake.sp", tmp_path, tr=tr, sa="20p", sb="30p")
+    assert figure(r.stdout, "skew_ps") == pytest.approx(25, abs=0.05), r.stdout
+
+
+def test_rx_skew_sense_edge_after_the_start_reference_before(tmp_path):
+    # rp rises 10 ps before 37.6 ns and sp 12 ps after it: taking both as the first after
+    # 37.6 ns read -6228 ps (one period off) for this skew of +22 ps
+    r = run_ngspice("rx_skew_fake.sp", tmp_path, tr="37.59n")
+    assert figure(r.stdout, "skew_ps") == pytest.approx(22, abs=0.05), r.stdout
+
+
+def test_rx_skew_sense_edge_before_the_start_reference_after(tmp_path):
+    # the other side: sp 10 ps before 37.6 ns, rp 10 ps after; skew -20 ps (read +6230)
+    r = run_ngspice("rx_skew_fake.sp", tmp_path, tr="37.61n", sa="-20p", sb="-20p")
+    assert figure(r.stdout, "skew_ps") == pytest.approx(-20, abs=0.05), r.stdout
+    assert figure(r.stdout, "skew_lsb") == pytest.approx(-1, abs=0.005), r.stdout
+
+
+@pytest.mark.parametrize("defines", [
+    {"spend": "40n"},   # sp stops toggling: the second sense edge is missing
+    {"spend": "30n"},   # no sense edge at all
+    {"rpend": "42n"},   # rp's second edge is missing
+    {"sa": "3.3n"},     # sp's edge near the first rp edge is missing (the next is 3.3 ns on)
+    {"lsb": "-5p"},     # a's edge at code 127 earlier than at code 0
+])
+def test_rx_skew_missing_edge_fails(tmp_path, defines):
+    r = run_ngspice("rx_skew_fake.sp", tmp_path, **defines)
+    assert failed(r, "rx_skew", *SKEW), r.stdout
+
+
+# ---- carry_dnl.ctl ----
+
+DNL = ("carry_dnl_lsb", "lsb_ps")
+
+
+def dnl_lines(stdout):
+    return {int(k): float(v) for k, v in re.findall(r"^dnl at carry (\d+): (\S+)$", stdout, re.M)}
+
+
+@pytest.mark.parametrize("steps, want", [
+    ("1 1 0.6 1 1 1 1.6", {48: -0.4, 112: 0.6}),
+    ("1.6 1 1 1 1 1 0.6", {16: 0.6, 112: -0.4}),   # the same two, the other way round
+    ("0.4 0.8 1 1 1 1 1", {16: -0.6, 32: -0.2}),   # the worst first
+    ("1 1 1 1 1 0.8 0.4", {96: -0.2, 112: -0.6}),  # the worst last
+])
+def test_carry_dnl_known_answers_any_order(tmp_path, steps, want):
+    r = run_ngspice("carry_dnl_fake.sp", tmp_path, steps=steps)
+    assert "ERROR" not in r.stdout, r.stdout
+    got = dnl_lines(r.stdout)
+    assert sorted(got) == [16, 32, 48, 64, 80, 96, 112], r.stdout
+    for k, value in got.items():
+        assert value == pytest.approx(want.get(k, 0), abs=1e-6), (k, r.stdout)
+    assert figure(r.stdout, "carry_dnl_lsb") == pytest.approx(min(want.values()), abs=1e-6)
+    assert figure(r.stdout, "lsb_ps") == pytest.approx(20, abs=1e-6)
+
+
+@pytest.mark.parametrize("defines", [
+    {"miss": 48},        # the edge at code 48 was not found (reads -1 less its edge's time)
+    {"miss": 0},         # nor at code 0
+    {"drop": 127},       # the deck did not measure code 127
+    {"drop": 111},
+    {"lsb": "-5e-12"},   # the delay falls with code: no LSB to divide by
+])
+def test_carry_dnl_missing_or_reversed_fails(tmp_path, defines):
+    r = run_ngspice("carry_dnl_fake.sp", tmp_path, steps="1 1 1 1 1 1 1", **defines)
+    assert failed(r, "carry_dnl", *DNL), r.stdout
+
+
+def load_generator():
+    spec = importlib.util.spec_from_file_location("make_dnl_deck",
+                                                  ROOT / "benches" / "make_dnl_deck.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def pwl_bits(deck):
+    """{bit: [(t_ns, level)]} from the deck's Vd<bit> ovr_code<bit> PWL sources."""
+    bits = {}
+    for m in re.finditer(r"^Vd(\d) ovr_code\1 0 pwl\((.*)\)$", deck, re.M):
+        words = m[2].split()
+        pts = []
+        for t, v in zip(words[0::2], words[1::2]):
+            lv = re.fullmatch(r"\{([01])\*vdd\}", v)
+            assert t.endswith("n") and lv, (t, v)
+            pts.append((float(t[:-1]), int(lv[1])))
+        bits[int(m[1])] = pts
+    assert sorted(bits) == list(range(7)), deck
+    return bits
+
+
+def code_at(bits, t):
+    """The code the PWL sources hold at t (ns), each bit read against half its swing."""
+    code = 0
+    for bit, pts in bits.items():
+        level = pts[-1][1]
+        for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+            if t0 <= t <= t1:
+                level = v0 + (v1 - v0) * (t - t0) / (t1 - t0) if t1 > t0 else v1
+                break
+        code += (level > 0.5) << bit
+    return code
+
+
+MEAS = re.compile(r"^let da(\d+) = -1\nmeas tran da\1 when v\(xdut\.a\)=\$&vh rise=1 "
+                  r"td=(\S+)n\nlet da\1 = da\1 - (\S+)$", re.M)
+
+
+def dnl_deck_faults(deck, gen):
+    """What is wrong in a dcdl_dnl deck: each code that lib/carry_dnl.ctl reads must be
+    measured once, on a's first rise 0.2 ns after a rising crossing of the bench clock,
+    less that crossing's time, with the code held from a period before the crossing until
+    5.5 ns after it, inside the run."""
+    faults = []
+    bits = pwl_bits(deck)
+    meas = MEAS.findall(deck)
+    want = sorted([0, 127] + [c for k in range(1, 8) for c in (16 * k - 1, 16 * k)])
+    if sorted(int(c) for c, _, _ in meas) != want:
+        faults.append(f"codes measured: {sorted(int(c) for c, _, _ in meas)}")
+    per = gen.PERIOD_NS
+    tstop = float(re.search(r"^tran 20p (\S+)n$", deck, re.M)[1])
+    for code, td, edge in meas:
+        e = float(edge) * 1e9
+        if abs(float(td) - (e + 0.2)) > 1e-9:
+            faults.append(f"da{code}: td {td} ns against the edge {e} ns")
+        if abs(e / per - round(e / per)) > 1e-9:
+            faults.append(f"da{code}: {e} ns is not a rising crossing of the bench clock")
+        held = {code_at(bits, e - per + 0.1 * i) for i in range(116)}
+        if held != {int(code)}:
+            faults.append(f"da{code}: codes {sorted(held)} held around the edge at {e} ns")
+        if tstop <= e + per:
+            faults.append(f"da{code}: the run stops at {tstop} ns")
+    if not re.search(r"^\.include lib/carry_dnl\.ctl$", deck, re.M):
+        faults.append("no .include lib/carry_dnl.ctl")
+    return faults
+
+
+def test_dnl_deck_measures_each_code_where_it_is_held():
+    gen = load_generator()
+    deck = gen.deck()
+    assert (ROOT / "benches" / "dcdl_dnl.sp").read_text() == deck, "run make_dnl_deck.py"
+    assert dnl_deck_faults(deck, gen) == []
+
+
+@pytest.mark.parametrize("old, new", [
+    ("td=62.7n", "td=75.2n"),                  # da15 measured on da16's edge
+    ("let da16 = da16 - 75e-9", "let da16 = da16 - 62.5e-9"),  # the wrong edge subtracted
+    ("td=150.2n", "td=143.95n"),               # da64 one period early: code 63 still held
+    ("let da112 = -1\n", ""),                  # no start at -1
+])
+def test_dnl_deck_check_sees_a_swapped_edge(old, new):
+    gen = load_generator()
+    deck = gen.deck()
+    assert old in deck
+    assert dnl_deck_faults(deck.replace(old, new, 1), gen), (old, new)
+
+
+# ---- line_span.ctl ----
+
+SPAN = ("span_ns", "delay0_ns", "lsb_ps", "delay127_ns")
+
+
+def test_line_span_known_answer(tmp_path):
+    r = run_ngspice("line_span_fake.sp", tmp_path)
+    assert "ERROR" not in r.stdout, r.stdout
+    want = {"span_ns": 2.54, "delay0_ns": 1.0, "lsb_ps": 20.0, "delay127_ns": 3.54}
+    for name, value in want.items():
+        assert figure(r.stdout, name) == pytest.approx(value, abs=1e-3), (name, r.stdout)
+
+
+def test_line_span_falling_delay_reads_negative(tmp_path):
+    r = run_ngspice("line_span_fake.sp", tmp_path, span="-0.5n")
+    assert figure(r.stdout, "span_ns") == pytest.approx(-0.5, abs=1e-3), r.stdout
+    assert figure(r.stdout, "delay127_ns") == pytest.approx(0.5, abs=1e-3), r.stdout
+
+
+def test_line_span_missing_edge_fails(tmp_path):
+    r = run_ngspice("line_span_fake.sp", tmp_path, amiss=1)
+    assert failed(r, "line_span", *SPAN), r.stdout
+
+
+# ---- stick_codes.ctl ----
+
+STICK = ("stuck_updates", "reload_code", "climb_codes", "end_code")
+
+
+@pytest.mark.parametrize("seq, want", [
+    ("0 0 0 0 0 0 0 64 65", (7, 64, 1, 65)),
+    ("0 0 3 0 5 0 0 64 63", (5, 64, -1, 63)),    # climbing down: the sign of climb_codes
+    ("1 2 3 4 5 6 7 0 0", (0, 0, 0, 0)),         # zeros at updates 8 and 9 are not stuck
+    ("0 1 0 0 0 0 0 126 127", (6, 126, 1, 127)),
+])
+def test_stick_codes_known_answers(tmp_path, seq, want):
+    r = run_ngspice("stick_seq.sp", tmp_path, seq=seq, nread=9)
+    assert "ERROR" not in r.stdout, r.stdout
+    assert tuple(figure(r.stdout, n) for n in STICK) == want, r.stdout
+
+
+@pytest.mark.parametrize("seq, nread", [
+    ("0 0 0 0 0 0 0 64", 8),       # a run with an update missing
+    ("0 0 0 0 0 0 0 64 65", 8),    # nine codes, but only eight were read
+    ("0 0 0 0 0 0 0 64", 9),       # the count says nine, the sequence holds eight
+    ("0 0 0 0 0 0 0 64 130", 9),   # not a 7-bit code
+    ("0 0 0 0 0 0 0 64.5 65", 9),  # not a whole code
+])
+def test_stick_codes_short_or_garbled_fails(tmp_path, seq, nread):
+    r = run_ngspice("stick_seq.sp", tmp_path, seq=seq, nread=nread)
+    assert failed(r, "stick_codes", *STICK), r.stdout
+
+
+# ---- update_current.ctl ----
+
+def test_update_current_known_answer(tmp_path):
+    # 2 to 4 mA between the first two rises of upd, 10 mA elsewhere: the mean, 3
+    r = run_ngspice("update_current_fake.sp", tmp_path)
+    assert "ERROR" not in r.stdout, r.stdout
+    assert figure(r.stdout, "supply_ma") == pytest.approx(3.0, abs=1e-3)
+
+
+def test_update_current_rise_before_tfrom_not_counted(tmp_path):
+    # upd's first rise at 5 ns, before tfrom: the block is the second to the third rise
+    r = run_ngspice("update_current_fake.sp", tmp_path, t1="5n")
+    assert figure(r.stdout, "supply_ma") == pytest.approx(10.0, abs=1e-3), r.stdout
+
+
+@pytest.mark.parametrize("defines", [
+    {"t2": "160n", "t3": "170n"},              # one rise of upd in the run
+    {"t1": "160n", "t2": "165n", "t3": "170n"},  # none
+    {"sg": -1},                                # current into the supply
+])
+def test_update_current_missing_edge_or_sign_fails(tmp_path, defines):
+    r = run_ngspice("update_current_fake.sp", tmp_path, **defines)
+    assert failed(r, "update_current", "supply_ma"), r.stdout
+
+
+# ---- bias_settle.ctl and rx_toggle.ctl ----
+
+def test_startup_known_answers(tmp_path):
+    r = run_ngspice("startup_fake.sp", tmp_path)
+    assert "ERROR" not in r.stdout, r.stdout
+    assert figure(r.stdout, "bias_ns") == pytest.approx(50 - 0.001, abs=0.002)
+    assert figure(r.stdout, "rx_ns") == pytest.approx(23 * 6.25 + 1.4 - 100, abs=0.005)
+
+
+@pytest.mark.parametrize("tn, tp, want", [("150n", "120n", 50), ("110n", "160n", 60)])
+def test_bias_settle_later_of_the_two_either_order(tmp_path, tn, tp, want):
+    r = run_ngspice("startup_fake.sp", tmp_path, tn=tn, tp=tp)
+    assert figure(r.stdout, "bias_ns") == pytest.approx(want - 0.001, abs=0.002), r.stdout
+
+
+@pytest.mark.parametrize("defines, want_ns", [
+    ({"kr": 32, "ks": 23}, 32 * 6.25),               # rp bad the longer
+    ({"kr": 19, "ks": 32}, 32 * 6.25 + 1.4),         # sp bad the longer
+    ({"kr": 32, "ks": 0, "gs": 24}, 32 * 6.25),      # sp's glitches shift its count of rises
+    # rp's glitches shift its count of rises, and sp is bad the longer: walked on one
+    # count, rp's earlier bad period overwrote sp's later one (50 ns read for 101.4 ns)
+    ({"kr": 0, "gr": 24, "ks": 32}, 32 * 6.25 + 1.4),
+    # rp's last bad period beyond sp's count of rises: not walked on one count
+    # (93.75 ns read for 150 ns)
+    ({"kr": 0, "gr": 40, "ks": 32}, 40 * 6.25),
+])
+def test_rx_toggle_later_of_the_two_either_order(tmp_path, defines, want_ns):
+    r = run_ngspice("startup_fake.sp", tmp_path, **defines)
+    assert "ERROR" not in r.stdout, r.stdout
+    assert figure(r.stdout, "rx_ns") == pytest.approx(want_ns - 100, abs=0.005), r.stdout
+
+
+@pytest.mark.parametrize("defines, part, names", [
+    ({"sdead": 1}, "rx_toggle", ("rx_ns",)),   # sp never rises (900 ns was read)
+    ({"ks": 99}, "rx_toggle", ("rx_ns",)),     # sp never at 50 % (289.5 ns was read)
+    ({"tn": "360n"}, "bias_settle", ("bias_ns", "rx_ns")),    # vbn still moving
+    ({"dropsp": 1}, "rx_toggle", ("rx_ns",)),                 # sp not saved
+    ({"dropvbp": 1}, "bias_settle", ("bias_ns", "rx_ns")),    # vbp not saved
+])
+def test_startup_dead_or_unsettled_fails(tmp_path, defines, part, names):
+    r = run_ngspice("startup_fake.sp", tmp_path, **defines)
+    assert failed(r, part, *names), r.stdout

@@ -130,7 +130,19 @@ otherwise; "scratch" means a one-off deck run while sizing, not a committed benc
   which moves the crossing by Vc / (2 pi f A), the same 1/A law, the other way.
 - Left: it gives a nearly constant 60-68 ps where the lag is 48.5 (ff_hot), 67.7 (tt) and
   89 ps (ss_cold): rx_ampm 0.53 LSB at tt, 1.08 at ss_cold (missed), over-compensated at
-  ff_hot (about -0.85 LSB, scratch). Not fixed.
+  ff_hot (about -0.85 LSB, scratch). Fixed below.
+
+### Receiver: the compensating offset did not follow the lag
+- Seen: rx_ampm +1.045 LSB at ss_cold (signoff sim, 2026-12-22 23:12); with the servo
+  slowed, +5.8 / +20.2 / -16.2 ps at tt / ss_cold / ff_hot against a lag of 70 / 91 /
+  52 ps (scratch, doc/attempts/rx_ampm.md).
+- Cause: the 3/0.5 um sink copies the reference diode (1/0.5 um) at nearly a fixed ratio
+  (3.6 / 4.0 / 3.3 at tt / ss_cold / ff_hot), so its voltage at a4 follows the constant-gm
+  current times the loads (0.21 / 0.16 / 0.26 V), smallest where the converters are
+  slowest.
+- Fix: a 6.8/2 um sink on the same vb: its share of the reference is 3.5 / 5.4 / 2.7, so
+  Vc at a4 holds 0.21-0.22 V at every corner; rx_ampm +0.50 / -0.15 / -0.07 LSB (signoff
+  sim, 2026-12-22 23:38-23:41, schematic; doc/attempts/rx_ampm.md, attempt 3).
 
 ### Receiver: a shared bias node carried the converters' kick into the servo
 - Seen: the servo's switching null moved 10 ps from its .op null at ss_cold.
@@ -139,15 +151,46 @@ otherwise; "scratch" means a one-off deck run while sizing, not a committed benc
 - Fix: a separate diode for S1-S3 and 0.6 pF of cmim on both bias nodes: the offset at
   S3's output fell from -4 mV to 0.13 mV.
 
-### Receiver: the servo's null moves at ff_hot and under mismatch (open)
+### Receiver: the servo's null moves at ff_hot and under mismatch (open under mismatch)
 - Seen: switching null against .op null 5 ps at ff_hot and 100 mV, up to 19 ps under
   mismatch at tt (bench rx_ampm's settling guard, 2 ps): rx_ampm unmeasured at ff_hot and
   rx_ampm_mismatch failing.
-- Cause: the single-ended drive makes the first stage's clip levels unequal (+367 /
-  -321 mV at 400 mV); the constant-gm current is 2.5 times larger at ff_hot, so S3 swings
-  +-0.7 V; mismatch unbalances the clipped squares. Longer tails and an RC on the bias
-  did not fix it.
-- Fix: none yet (signoff/pending).
+- Cause, nominal (ff_hot): not the null. The first period of S3's square after the sine
+  starts is unbalanced (-64 mV mean at ff_hot: the coupling's transient shortens the first
+  half-waves), and the 2 pF filter kept it as 0.44 mV across fp-fn at 12.5 ns, which the
+  slow loop removes over hundreds of ns (scratch, 250 ns).
+- Cause, mismatch: the passive servo's loop gain is the stages' linear gain at .op and
+  the clipped square's 2 Vsq / (pi A) in switching (about 3.5 at 100 mV, 0.9 at 400 mV),
+  so the offset it holds is split differently in the two states; the level asymmetry of
+  S3's square (its load mismatch) moves the switching null again. The same residual
+  depends on the amplitude, and is most of rx_ampm_mismatch's sigma.
+- Fix, nominal: 8 pF in place of 2 pF between fp and fn (the start-up offset four times
+  smaller), and 1.2 kOhm bias resistors so that the coupling's transient is gone by
+  12.5 ns: the guard reads 0.15 / 0.73 / 0.17 ps at tt / ss_cold / ff_hot.
+- Left: 4 of 20 mismatch samples at tt still moving past the guard (signoff sim decks,
+  2026-12-22 23:42-23:45); a slower filter only slows that drift. Not fixed: the cure
+  changes the architecture (doc/attempts/rx_ampm.md).
+
+### Receiver: a larger servo capacitor slowed the coupling's transient
+- Seen: with 8 pF between fp and fn the delay at ss_cold moved -2.1 ps from the edge at
+  12.5 ns to the next, at both amplitudes (scratch).
+- Cause: the filter node becomes a ground for 160 MHz, so the coupling's time constant
+  (Rb with the coupling capacitor in series with the filter's) rose from about 1.5 to
+  1.8 ns.
+- Fix: bias resistors 1.2 kOhm in place of 1.6 kOhm (about 1.35 ns; 37 deg of phase
+  advance at 160 MHz in place of 27).
+
+### The rx_ampm bench's LSB run looks for the receiver's edge from 12.4 ns (open)
+- Seen: "rx_ampm: code 127: the line's edge was not found" at tt and ff_hot with the
+  receiver of 2026-12-22 23:38, and at ff_hot with the receiver before it once its
+  settling guard was lifted in a copy of the deck (2026-12-22 23:58).
+- Cause: the third run searches rp's rising edge from 12.4 ns; when the receiver's delay
+  is below -0.1 ns (its coupling's phase advance: -0.13 ns at ff_hot before, -0.13 / -0.27
+  ns at tt / ff_hot now) that edge belongs to the crossing at 18.75 ns, and its code-127
+  delay ends after the 20 ns run.
+- Fix: not made here (bench measurement code): the search should start from the input's
+  crossing less 1.5 ns, as rx_edges.ctl does. With it starting at 11.4 ns the decks run
+  through (doc/attempts/rx_ampm.md).
 
 ### The receiver's edge comes before the bench clock's crossing
 - Seen: the dcdl bench stopped with "part_times: an edge was not found".
@@ -187,8 +230,11 @@ otherwise; "scratch" means a one-off deck run while sizing, not a committed benc
 - Seen: the first span run read -3.6 ns at ss_cold -40 C.
 - Cause: it took a's first edge after 12 ns, which at code 127 (5.2 ns of delay) belonged
   to the reference period before.
-- Fix: benches/dcdl_span.sp measures a's edge after rp's; a delay past 7 ns leaves a
-  unmeasured and fails the run.
+- Fix: benches/dcdl_span.sp measures a's edge after rp's (lib/line_span.ctl). A delay
+  past one period (6.25 ns) would still read one period short, not fail: a's next edge
+  is then the one of rp's edge before (tests/cases/line_span_fake.sp, 7.5 ns of delay,
+  reads 1.25 ns). One run cannot tell the two apart; at code 127, ss_cold -40 C, the
+  line's 5.2-5.3 ns (here and under "Logic flow") is about 1 ns inside the period.
 
 ### Build slips that DRC and LVS found
 - The kit's ntap1 PCell broke the nBuLay spacing rule and sat off grid: the taps are drawn
@@ -242,8 +288,11 @@ otherwise; "scratch" means a one-off deck run while sizing, not a committed benc
   failed `let`, and a `set` variable keeps its old value, so a figure can come from an
   earlier run.
 - Fix: every measured value starts at -1 and is checked (lib/part_times.ctl,
-  bisect_dt.ctl, calibrate.ctl, calibrate_code.ctl, lock_mean.ctl); a failure prints an
-  ERROR line and quits with status 1, and the tests feed each a missing or garbled input.
+  bisect_dt.ctl, calibrate.ctl, calibrate_code.ctl, lock_mean.ctl, and the parts that
+  took the top-level benches' inline figures: rx_skew.ctl, carry_dnl.ctl, line_span.ctl,
+  stick_codes.ctl, update_current.ctl, bias_settle.ctl, rx_toggle.ctl); a failure prints
+  an ERROR line and quits with status 1, and the tests feed each a missing or garbled
+  input.
 
 ### `>` in `let` is a redirect
 - Seen: `let f = a > b` wrote a file named `b`.
@@ -332,3 +381,115 @@ otherwise; "scratch" means a one-off deck run while sizing, not a committed benc
   string, so the Verilator view of the loop benches is not hit).
 - Fix: the test copies the Icarus image beside its deck and names it by a relative,
   lowercase path. A clone in a path with capitals passed the file (20 tests).
+
+### The rx skew paired edges from one fixed time
+- Seen: a scratch run of benches/rx.sp at ff_hot under mismatch read skew_ps -6227.7 for
+  a skew of about +22 ps.
+- Cause: each receiver's edge was its first rise after 37.6 ns. At ff_hot the receivers'
+  edges fall near 37.6 ns; with rp's just before it and sp's just after, the pair was
+  one period apart.
+- Fix: lib/rx_skew.ctl takes each sp edge as the first rise after its rp edge less half
+  a period, and fails when none is within half a period. tests/cases/rx_skew_fake.sp
+  places the edges on both sides of 37.6 ns (the old pairing read -6228 and +6230 ps
+  there for +22 and -20 ps).
+
+### The start-up bench's receiver figure passed a dead receiver
+- Seen: through the start-up bench's inline measurement, tests/cases/startup_fake.sp
+  read rx_ns 900 for a receiver that never rose and 289.5 for one never at 50 % duty,
+  both inside the row's 1000 ns; with early glitches in rp (extra rises) it read 50 ns
+  for 101.4 and 93.75 for 150. The bench itself read 43.44 ns at tt (`signoff sim
+  signoff/davit.toml startup --corner tt`, 2026-12-23 00:05): sp's last bad period
+  (duty 62.5 %) ended at 144.86 ns, and rp's, which ended at 143.44 ns, replaced it.
+- Cause: under 12 rises set a stand-in of 1 us, not a failure; the receivers had no end
+  guard (the bias had one); both receivers were walked on one rise index up to the
+  smaller count, and a bad period of rp replaced the latest one without a comparison.
+- Fix: lib/rx_toggle.ctl walks each receiver on its own count of rises, keeps the latest
+  bad period of either, and fails on under 12 rises, a missing edge, or a bad period
+  within 50 ns of the end of the run. At tt it reads 44.86 ns (00:11, same circuit).
+
+## Logic flow
+
+### Setup missed by 50 ps on the code outputs with a 1.0 ns budget
+- Seen: the first routed run (flow/run.sh, ORFS on ihp-sg13g2, slow Liberty 1.08 V 125 C,
+  5 % derate) gave -0.048 ns of setup slack, acc[4] to code[4]: 0.34 ns of clock tree,
+  0.35 ns clock-to-Q, 0.18 ns of inverter and o21ai (the override mux), 0.18 ns of the
+  flow's port buffer, 1.05 ns against an output budget of 1.0 ns after clk.
+- Cause: the 1.0 ns was picked, not derived. The code's real budget is the time before
+  the next reference edge enters the line: T - D = 6.25 - 3.9 = 2.35 ns at the slow
+  corner (architecture's D at code 127), less the switch drivers' settling.
+- Fix: flow/constraints.sdc gives the code 2.0 ns after clk at the port. The routed run
+  reads 0.73 ns of setup slack at the slow corner, on the same outputs (1.27 ns of
+  arrival: the flow sizes less once the path has room). Open: the extracted line's
+  5.31 ns at code 127, ss_cold -40 C ("The tap nodes carry more wiring than estimated",
+  above) leaves 0.94 ns, less than this arrival at the slow Liberty corner; only the first
+  edges of a block would see a settling array, and only period 7's decision is used.
+
+### The flow reports slack over both corners at once
+- Seen: the finish step's metrics (6_report.json) and 6_finish.rpt give one worst setup
+  and one worst hold slack over the slow and fast corners together, and this OpenROAD's
+  report_worst_slack takes no corner.
+- Cause: OpenSTA here names corners scenes; the flow's reports do not split them.
+- Fix: flow/corner_slack.tcl, run in the final report's own session
+  (POST_FINAL_REPORT_TCL, after OpenRCX), writes each corner's worst setup and hold slack
+  (sta::worst_slack_scene) to 6_corner_slack.rpt; flow/flow_figures.py takes the worst of
+  the two corners for each check and names the corner that binds. Its figures agree with
+  the flow's own metrics (0.7277 and 0.1693 ns).
+
+## Model
+
+### The model's mean locked code followed its table's superposition error
+- Seen: bench model (`signoff sim signoff/davit.toml model`, 2026-12-22 23:41-23:50,
+  extracted line, schematic receivers) gave agreement_lsb 1.11 at ss_cold and 1.39 at
+  ff_hot: the model's mean 70.61 and 70.89 against the transistors' 69.5.
+- Cause: the table from bit weights (each weight measured alone from code 0) misses the
+  line where several bits are on: at code 70 by -0.66 LSB at ss_cold (table_check_lsb
+  at 63 and 127: 0.84 and 1.02 LSB at ss_cold and ff_hot). The sensor sits on code 70, so
+  the table's error there moved the model's lock by about a code.
+- Fix: the table is anchored at the calibration code, which the line run measures
+  (model/davit_model.py, anchored_table); model_mean_code_table, the unanchored figure,
+  is printed beside it. And the model's sensor delay is the one the transistors' lock
+  used (its own calibration), not the line run's: the two differ by the receivers'
+  settling between their measurement times. Then agreement_lsb 0.44 at ss_cold
+  (2026-12-22 23:52-23:57).
+
+### A d_cosim that failed to load ran the loop with no logic, silently
+- Seen: the model's first line run read a - b of -82 ps at every override code.
+- Cause: the logic's netlist names its Verilator build as $ROOT/build/logic/..., which
+  signoff fills in its own decks but not in a command's; ngspice printed "d_cosim failed
+  to load" as a message, not an error, and went on with the code outputs at their
+  initial values.
+- Fix: model/blocks.py writes a copy with $ROOT filled into the run folder, and a run
+  whose log holds "failed to load", "Cannot open", "Error", "ERROR" or a transient
+  operating point fails (tests/test_model_runs.py).
+
+### A second operating point in one deck fell back to a transient one at ss_cold
+- Seen: the model's first supply/amplitude deck (three runs with alterparam and reset)
+  logged "Transient op" at ss_cold -40 C; the figure was plausible (1402.98 against
+  1403.11 ps from a run of its own), but latches may start metastable after one.
+- Cause: the second case's operating point (the sense pad taken out) did not converge by
+  gmin or source stepping from the state the first run left; alone it converges.
+- Fix: each case is its own ngspice run (model/blocks.py, aux_deck).
+
+### A receiver skew read one period off
+- Seen: two of eight mismatch samples at ff_hot read -6227.7 and -6240.3 ps of skew.
+- Cause: each output's edge was the first after a fixed time; with a skew of about
+  +22 ps the reference edge fell just before that time and the sense edge just after,
+  so the reference edge of the next period was paired with it.
+- Fix: the sense edge is the first after half a period before its reference edge
+  (model/blocks.py, skew_deck). benches/rx.sp pairs its edges the same old way: on
+  signoff/pending until its measurement is moved and tested.
+
+### A planted arbiter slip that the model's rows do not catch
+- Seen: with the arbiter's precharge device XPYA at L = 13 um (tests/cases/
+  fault_circuit_pd_precharge_l.patch, in a copy of the project), bench model at tt
+  (2026-12-23 00:05-00:09) read the transistors' mean code 67.5 (69.5 without the slip),
+  the model's 68.1: agreement_lsb 0.60, code_sigma 0.69, both rows met. The bit-weight
+  table missed the line by -7.3 LSB (table_check_lsb) and by -2.9 LSB at code 70.
+- Cause: the slip's gate loads input a by an amount that follows the arbiter's state, and
+  the model's line run, anchored at the calibration code, measures the line with that
+  load: the model follows the shifted lock instead of flagging it. The model's rows hold
+  the model against the transistors, not the lock against the sensor.
+- What covers it: the loop bench (lock_typical: 2.5 LSB, settle: 99 updates, scratch run
+  of the same copy, 00:11-00:15): it is a [[fault]] of signoff/davit.toml with that row.
+  The planted fault that must move a model figure is a different slip (see
+  signoff/davit.toml's faults).
