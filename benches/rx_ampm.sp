@@ -7,7 +7,9 @@ rx_ampm: one receiver's delay at 100 and 400 mV peak (AM-PM), in LSB of the corn
 * Runs (from .op, largest step 20 ps, reltol 1e-4: the figure is a difference of a few ps):
 *  1. apk = 100 mV, code 0, 40 ns: rx_edges.ctl gives the delay pin -> rp at the rising
 *     edges after 12.5, 25 and 37.5 ns and fails the run unless the first is within 2 ps
-*     of the settled value (W1); the line's delay rp -> a at the first edge.
+*     of the settled value (W1); the line's delay rp -> a at the first edge (rp searched
+*     from 1.5 ns before pin's crossing at 12.5 ns, as rx_edges.ctl does: the coupling's
+*     phase advance can put rp's edge before it).
 *  2. apk = 400 mV, code 0, 40 ns: the same.
 *  3. apk = 100 mV, code 127, 20 ns: the line's delay rp -> a at the first edge; the LSB of
 *     this corner (and sample) is (line delay at 127 - at 0) / 127, as in the dcdl bench.
@@ -49,9 +51,12 @@ set f100 = $re_dinf
 set e100 = $re_err
 let ta = -1
 let tr1 = -1
-meas tran tr1 when v(rp)=$&vh rise=1 td=12.4n
+let cs = -1
+meas tran cs when v(pin)=0 rise=1 td=12.4n
+let tfrom = cs - 1.5e-9
+meas tran tr1 when v(rp)=$&vh rise=1 td=$&tfrom
 meas tran ta when v(a)=$&vh rise=1 td=$&tr1
-if tr1 < 0 | ta < 0
+if cs < 0 | tr1 < 0 | ta < 0
   echo "ERROR: rx_ampm: code 0: the line's edge was not found"
   quit 1
 end
@@ -73,9 +78,12 @@ tran $tstep 20n
 let vh = 0.5*v(vdd)[length(v(vdd))-1]
 let ta = -1
 let tr1 = -1
-meas tran tr1 when v(rp)=$&vh rise=1 td=12.4n
+let cs = -1
+meas tran cs when v(pin)=0 rise=1 td=12.4n
+let tfrom = cs - 1.5e-9
+meas tran tr1 when v(rp)=$&vh rise=1 td=$&tfrom
 meas tran ta when v(a)=$&vh rise=1 td=$&tr1
-if tr1 < 0 | ta < 0
+if cs < 0 | tr1 < 0 | ta < 0
   echo "ERROR: rx_ampm: code 127: the line's edge was not found"
   quit 1
 end

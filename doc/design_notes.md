@@ -180,6 +180,17 @@ otherwise; "scratch" means a one-off deck run while sizing, not a committed benc
 - Fix: bias resistors 1.2 kOhm in place of 1.6 kOhm (about 1.35 ns; 37 deg of phase
   advance at 160 MHz in place of 27).
 
+### Receiver: the compensating offset follows the resistor corner (open)
+- Seen: rx_ampm -1.77 LSB at ss -40 C with bcs passives and +1.57 LSB at ff 85 C 1.32 V
+  with wcs passives (signoff sim of crossings/davit_cross.toml, 2026-12-23 00:20-00:22),
+  where the rows' corners read -0.15 and -0.07 LSB.
+- Cause: Vc = Ix R4 with Ix from the constant-gm reference goes as 1 / R, and the lag
+  falls as R falls: the resistor corner moves the figure by 20-22 ps at either MOS
+  corner, against 11-13 ps LSBs there. The long sink centres each MOS corner for the
+  resistor corner that goes with it; a shorter one (4.2-5.2/1 um, scratch) trades the
+  rows' margin for the crossings without closing them.
+- Fix: none (doc/attempts/rx_ampm.md, attempt 5): it needs Ix that goes as 1 / R.
+
 ### The rx_ampm bench's LSB run looks for the receiver's edge from 12.4 ns (open)
 - Seen: "rx_ampm: code 127: the line's edge was not found" at tt and ff_hot with the
   receiver of 2026-12-22 23:38, and at ff_hot with the receiver before it once its
@@ -311,6 +322,20 @@ otherwise; "scratch" means a one-off deck run while sizing, not a committed benc
   the loop benches (codes are read against a calibration made with the same step). The
   dcdl bench keeps 20 ps: at code 64, a - b moved 2.5 ps from 10 to 20 ps of step and
   9 ps from 10 to 50 ps (scratch).
+
+### The ripple bench ran over the 8 minutes a run may take
+- Seen: ripple at ss_cold took 9.2 and 8.0 min in the two clean-clone CI runs of
+  2026-12-22, and 8.3 min of CPU alone (signoff sim, 2026-12-22 23:42-23:51, with about
+  four other runs on the machine); its 12 updates are the specification's.
+- Cause: not the time points. The 650 ns run took 24,773 accepted and 7,350 rejected
+  points (26 ps apart on average: the truncation error, not the 50 ps largest step, sets
+  them; 100 ps of largest step took 469 s against 422 s); of its 422 s of analysis,
+  212 s loaded the devices and 184 s factored the matrix with Sparse 1.3 (ngspice
+  rusage, scratch copy of that run's deck).
+- Fix: the deck selects KLU (.option klu): factoring 15 s, 4.5 min in all (signoff sim,
+  2026-12-23 00:20-00:24, same machine). Same tolerances and steps: the same 12 codes
+  and figure (1 LSB), a - b at the arbiter within 1.3 ps (0.35 ps mean) of Sparse's over
+  100 edges, the sensor delay set 0.07 ps apart (scratch copies, 00:05-00:14).
 
 ### The delay line's first period after a code change is off
 - Seen: with each code held one period and that period measured, the carry DNLs at tt
