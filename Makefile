@@ -6,9 +6,9 @@
 #   make test   pytest, then `signoff run` on every configuration in signoff/
 #   make demo   the whole loop at tt from preset: code after each update, locked code,
 #               and build/demo/loop_tt.png
-#   make outside-ci  runs too long for CI, recorded in doc/: the saturation case at
-#               ss_cold (override_stick), the replica loop's .op at the corners and at
-#               ff, bcs, -40 C (bias_op), each block's supply current (block_idd)
+#   make outside-ci  runs kept out of CI, recorded in doc/: the replica loop's .op at
+#               the corners and at ff, bcs, -40 C (bias_op), each block's supply current
+#               (block_idd)
 #   make crossings  each block's shortest bench once at the four crossings of
 #               crossings/davit_cross.toml (outside CI; doc/budgets.md records the runs)
 #   make datasheet-runs  the datasheet's runs outside CI (rx_sweep at tt, ss_cold, ff_hot)
@@ -64,7 +64,6 @@ demo: all
 	$(PYTHON) scripts/demo.py
 
 outside-ci: all
-	signoff sim signoff/davit.toml override_stick --corner ss_cold
 	for c in tt ss_cold ff_hot; do signoff sim signoff/davit.toml bias_op --corner $$c || exit 1; done
 	signoff sim signoff/davit.toml bias_op --corner ff_hot --at temp=-40
 	signoff sim signoff/davit.toml block_idd --corner tt

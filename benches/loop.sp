@@ -10,6 +10,11 @@ loop: the whole DLL from preset against a sensor 6 LSB past code 64
 * at 70 or next to it), lock_code (these three from lib/settle_lock.ctl), and from the
 * calibration the 20-80 % rise times at the arbiter inputs (R7). 8 updates, not more:
 * the run is among the longest of the project (CPU, doc/budgets.md).
+* Solver: KLU in place of Sparse 1.3, the same tolerances and step control: at ss_cold
+* Sparse's factoring took most of the run (389 s against 201 s with KLU on a copy of the
+* ss_cold run, same codes, sensor delay and figures: settle 5, lock 69.5; 2026-12-23
+* 00:19-00:27; benches/ripple.sp says more).
+.option klu
 Vdd vdd 0 {vdd}
 .include lib/davit_bench.inc
 .include lib/override_code.inc

@@ -14,6 +14,9 @@ override_stick: the loop released at code 0 against a sensor that calls for code
 * arbiter is frozen, fewer when it precharged and the loop left 0 itself), reload_code
 * (the code at update 8), climb_codes (code at update 9 minus code at update 8: positive
 * when the loop climbs towards 126 again) and end_code.
+* Solver: KLU in place of Sparse 1.3, as benches/loop.sp and ripple.sp (at ss_cold
+* Sparse's factoring took most of those runs).
+.option klu
 Vdd vdd 0 {vdd}
 .include lib/davit_bench.inc
 .include ../build/logic/davit_logic_vl.spice

@@ -2,12 +2,19 @@ ripple: code excursion under a 50 mV pp, 10 MHz square on the supply
 * Calibration (lib/calibrate_code.ctl) sets the sensor to call for code 64 at this corner.
 * The quiet code is 64, the code that the calibrated sensor calls for: the quiet loop
 * holds it within its two-code dither (the loop bench shows the cycle about the called-for
-* code). No quiet run is made: it would add about 200 ns to what is already the longest
-* run of the project (doc/budgets.md). The dither counts in the excursion, so the figure reads up to 1 LSB high, never low.
+* code). No quiet run is made: it would add about 200 ns to what is already one of the longest
+* runs of the project (doc/budgets.md). The dither counts in the excursion, so the figure reads up to 1 LSB high, never low.
 * Ripple run: override to the quiet code; at its release (10 ns) a 10 MHz square of
 * 50 mV pp (1 ns edges, centred on vdd) starts on the supply; 12 updates.
 * Figure: code_excursion_lsb = the largest |code - quiet code| over the 12 updates
 * (lib/excursion.ctl).
+* Solver: KLU in place of Sparse 1.3 (this was the longest run of the project,
+* doc/budgets.md). The same tolerances and step control: at ss_cold Sparse spent 184 of
+* 422 s of analysis factoring the matrix, KLU 15 s. The 12 codes were the same, and a - b
+* at the arbiter moved by at most 1.3 ps (0.35 ps mean) over its first 100 edges (ngspice
+* rusage and meas on copies of this deck's ss_cold run, 2026-12-23 00:05-00:14). KLU
+* breaks .noise; this deck has none.
+.option klu
 .param rip=0
 Vdd vdd0 0 {vdd-0.025*rip}
 Vrip vdd vdd0 pulse(0 {0.05*rip} 10n 1n 1n 49n 100n)

@@ -101,9 +101,11 @@ corner is named. Where a part is not built, the row says so and the part is on
      - serious
      - In the logic, the eighth successive update that pushes against a rail loads 64.
      - logic bench (directed sequences at both rails, an interrupted run of pushes);
-       bench override_stick at ss_cold, outside CI (``make outside-ci``): override 127,
-       then 0, release; the code read 0 for seven updates (the case held), 64 at the
-       eighth and 65 at the ninth (signoff sim of 2026-12-22 12:20, schematic). Not a CI row yet (8.5 CPU min; signoff/pending).
+       bench override_stick at ss_cold, row override_stick_free (the code at the ninth
+       update at least 9): override 127, then 0, release; the code read 0 for seven
+       updates (the case held), 64 at the eighth and 65 at the ninth (signoff sim of
+       2026-12-23 00:44-00:48, extracted line, schematic receivers; 4.0 min with KLU,
+       8.5 min with Sparse before).
    * - S2
      - The replica amp's NMOS pair sits at 0.38 V of common mode at ss_cold and needs
        0.45 V: its tail collapses.

@@ -8,6 +8,12 @@ Mismatch runs take the same header with the kit's mismatch sections and their ow
 seed. A deck prints its figures as `name = number`; a run that exits non-zero, prints an
 ERROR line, fell back to a transient operating point, or lacks a figure raises RunError.
 
+The line, lock and skew decks take KLU in place of Sparse 1.3 (at ss_cold Sparse's
+factoring took most of a whole-top run: benches/ripple.sp; line 161 s against 74 s, lock
+220 s against 101 s, 2026-12-23); the aux decks keep Sparse (with KLU the operating point
+of their first case fell back to a transient one at ss_cold), and so do the .noise decks
+(KLU breaks .noise).
+
 The decks (times at the bench clock, 160 MHz, period 6.25 ns):
   line  the whole top cell in its bench, the override stepping through the codes of the
         table (70, then 0, 1, 2, 4, ..., 64, 63, 127), each held two periods and measured
@@ -177,6 +183,7 @@ def line_deck() -> tuple[str, list[str], list[str]]:
         f".include {ROOT}/benches/lib/davit_bench.inc",
         f".include {ROOT}/build/logic/davit_logic_vl.spice",
         ".param ovr=1 tpre=2n",
+        ".option klu",
     ]
     for bit in range(7):
         body.append(f"Vd{bit} ovr_code{bit} 0 pwl({_bit_pwl(codes, bit)})")
@@ -272,6 +279,7 @@ def lock_deck(n_upd: int = 4) -> tuple[str, list[str], list[str]]:
         f".include {ROOT}/benches/lib/override_code.inc",
         f".include {ROOT}/build/logic/davit_logic_vl.spice",
         f".param ovr=1 ocode={CAL_CODE}",
+        ".option klu",
         ".save v(vdd) v(bclk) v(xdut.a) v(xdut.b) v(upd) v(code0) v(code1) v(code2) v(code3)",
         "+ v(code4) v(code5) v(code6)",
         ".control",
@@ -386,6 +394,7 @@ def skew_deck(include_stage: bool) -> tuple[str, list[str], list[str]]:
     ] + ([f".include {ROOT}/spice/dcdl_stage.spice"] if include_stage else []) + [
         "xl1 rp rn t1p t1n 0 0 0 0 0 0 0 vbn vbp vdd 0 dcdl_stage",
         "xtw sp sn tsp tsn vdd 0 0 0 0 0 0 vbn vbp vdd 0 dcdl_stage",
+        ".option klu",
         ".save v(vdd) v(rp) v(sp)",
         ".control",
         "tran 20p 35n",

@@ -38,6 +38,26 @@ once (its 12 updates are the specification's); it is on signoff/pending (cpu_bud
 The next clean-clone run (22:11-22:29, commit "Crossings run for every block and
 recorded", same benches) took 17.5 min; ripple at ss_cold took 8.0 min there.
 
+The ripple deck now selects KLU (.option klu) in place of Sparse 1.3. Sparse's time to
+factor the matrix depended on the corner: of ripple's 650 ns run it took 184 s of 422 s
+of analysis at ss_cold and 18 s of 252 s at tt; KLU took 15 and 14 s (ngspice rusage on
+copies of the signoff decks, 2026-12-23 00:05-00:37). The rest is the devices' evaluation,
+about 215 s at every corner (25,000 accepted and 7,000 rejected points, the rejections by
+truncation error: itl4 = 30 left them unchanged). Wall time of each run, one bench alone
+(`signoff sim signoff/davit.toml ripple --corner C`, with 3 to 5 other runs on the 8
+cores), the same 12 codes and figure (1 LSB) before and after at each corner:
+
+| corner | Sparse (min) | KLU (min) |
+|---|---|---|
+| ss_cold | 8.3 (2026-12-22 23:42) | 4.5 (2026-12-23 00:19) |
+| tt | 3.8 (00:14) | 4.2 (00:24) |
+| ff_hot | 4.2 (00:14) | 4.1 (00:37) |
+
+At tt the two solvers took the same CPU (264 and 258 s, copies run side by side,
+00:29-00:37). The loop bench at ss_cold, which still uses Sparse, took 6.5 min (signoff
+sim, 00:19); a copy with KLU took 3.4 min with the same codes, sensor delay and figures
+(00:27).
+
 What made room for the extracted line: Magic's netlist holds every finger of a
 transistor as its own device and keeps the layout's dummies (669 transistors against
 257); on it one 20 ns run of the whole top took 20.5 s against 10.1 s on the schematic

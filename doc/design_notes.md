@@ -333,9 +333,12 @@ otherwise; "scratch" means a one-off deck run while sizing, not a committed benc
   212 s loaded the devices and 184 s factored the matrix with Sparse 1.3 (ngspice
   rusage, scratch copy of that run's deck).
 - Fix: the deck selects KLU (.option klu): factoring 15 s, 4.5 min in all (signoff sim,
-  2026-12-23 00:20-00:24, same machine). Same tolerances and steps: the same 12 codes
-  and figure (1 LSB), a - b at the arbiter within 1.3 ps (0.35 ps mean) of Sparse's over
-  100 edges, the sensor delay set 0.07 ps apart (scratch copies, 00:05-00:14).
+  2026-12-23 00:19-00:24, same machine). Same tolerances and step control, the same 12
+  codes and figure (1 LSB) at ss_cold, tt and ff_hot. Over the first 100 edges, a - b at
+  the arbiter moved by at most 1.3 ps at ss_cold (sensor delay set 0.07 ps apart) and
+  3.5 ps at tt, where the calibration set the sensor delay 1.37 ps apart: 2.1 ps from
+  each run's own calibration, 0.12 LSB (scratch copies, 00:05-00:37). Sparse's factor
+  time depends on the corner (18 s at tt, 184 s at ss_cold); KLU's does not (14-15 s).
 
 ### The delay line's first period after a code change is off
 - Seen: with each code held one period and that period measured, the carry DNLs at tt
