@@ -14,7 +14,12 @@ loop: the whole DLL from preset against a sensor 6 LSB past code 64
 * Sparse's factoring took most of the run (389 s against 201 s with KLU on a copy of the
 * ss_cold run, same codes, sensor delay and figures: settle 5, lock 69.5; 2026-12-23
 * 00:19-00:27; benches/ripple.sp says more).
-.option klu
+* rshunt (1 TOhm from every node to ground, 1 pA at 1 V) lets KLU find the operating point
+* at ss_cold: without it gmin and source stepping failed and ngspice fell back to a
+* transient operating point (ripple, CI run of 2026-12-23 00:53; op-only copies of that
+* deck: KLU fails, KLU with rshunt=1e12 converges by gmin stepping, Sparse by source
+* stepping).
+.option klu rshunt=1e12
 Vdd vdd 0 {vdd}
 .include lib/davit_bench.inc
 .include lib/override_code.inc

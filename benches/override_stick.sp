@@ -16,7 +16,12 @@ override_stick: the loop released at code 0 against a sensor that calls for code
 * when the loop climbs towards 126 again) and end_code.
 * Solver: KLU in place of Sparse 1.3, as benches/loop.sp and ripple.sp (at ss_cold
 * Sparse's factoring took most of those runs).
-.option klu
+* rshunt (1 TOhm from every node to ground, 1 pA at 1 V) lets KLU find the operating point
+* at ss_cold: without it gmin and source stepping failed and ngspice fell back to a
+* transient operating point (ripple, CI run of 2026-12-23 00:53; op-only copies of that
+* deck: KLU fails, KLU with rshunt=1e12 converges by gmin stepping, Sparse by source
+* stepping).
+.option klu rshunt=1e12
 Vdd vdd 0 {vdd}
 .include lib/davit_bench.inc
 .include ../build/logic/davit_logic_vl.spice

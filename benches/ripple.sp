@@ -14,7 +14,12 @@ ripple: code excursion under a 50 mV pp, 10 MHz square on the supply
 * at the arbiter moved by at most 1.3 ps (0.35 ps mean) over its first 100 edges (ngspice
 * rusage and meas on copies of this deck's ss_cold run, 2026-12-23 00:05-00:14). KLU
 * breaks .noise; this deck has none.
-.option klu
+* rshunt (1 TOhm from every node to ground, 1 pA at 1 V) lets KLU find the operating point
+* at ss_cold: without it gmin and source stepping failed and ngspice fell back to a
+* transient operating point (ripple, CI run of 2026-12-23 00:53; op-only copies of that
+* deck: KLU fails, KLU with rshunt=1e12 converges by gmin stepping, Sparse by source
+* stepping).
+.option klu rshunt=1e12
 .param rip=0
 Vdd vdd0 0 {vdd-0.025*rip}
 Vrip vdd vdd0 pulse(0 {0.05*rip} 10n 1n 1n 49n 100n)

@@ -16,7 +16,10 @@ command -v yosys > /dev/null || { echo "yosys is not on PATH" >&2; exit 2; }
 work=$root/build/flow
 rm -rf "$work"
 mkdir -p "$work"
-# Two threads: the flow shares the machine with the analog benches.
+# Two threads: the flow shares the machine with the analog benches. The flow's make runs
+# with none of a calling make's flags: under `make test` (make -j2) the inherited
+# jobserver flags made ORFS's own make stop ("No rule to make target ...2_1_floorplan.sdc").
+env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES \
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
   NUM_CORES=2 finish > "$work/flow.log" 2>&1 \
   || { tail -30 "$work/flow.log" >&2; echo "the flow failed: $work/flow.log" >&2; exit 3; }

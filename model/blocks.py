@@ -12,7 +12,8 @@ The line, lock and skew decks take KLU in place of Sparse 1.3 (at ss_cold Sparse
 factoring took most of a whole-top run: benches/ripple.sp; line 161 s against 74 s, lock
 220 s against 101 s, 2026-12-23); the aux decks keep Sparse (with KLU the operating point
 of their first case fell back to a transient one at ss_cold), and so do the .noise decks
-(KLU breaks .noise).
+(KLU breaks .noise). rshunt=1e12 (1 TOhm from each node to ground) beside KLU: without
+it KLU's operating point fell back to a transient one at ss_cold (benches/ripple.sp).
 
 The decks (times at the bench clock, 160 MHz, period 6.25 ns):
   line  the whole top cell in its bench, the override stepping through the codes of the
@@ -183,7 +184,7 @@ def line_deck() -> tuple[str, list[str], list[str]]:
         f".include {ROOT}/benches/lib/davit_bench.inc",
         f".include {ROOT}/build/logic/davit_logic_vl.spice",
         ".param ovr=1 tpre=2n",
-        ".option klu",
+        ".option klu rshunt=1e12",
     ]
     for bit in range(7):
         body.append(f"Vd{bit} ovr_code{bit} 0 pwl({_bit_pwl(codes, bit)})")
@@ -279,7 +280,7 @@ def lock_deck(n_upd: int = 4) -> tuple[str, list[str], list[str]]:
         f".include {ROOT}/benches/lib/override_code.inc",
         f".include {ROOT}/build/logic/davit_logic_vl.spice",
         f".param ovr=1 ocode={CAL_CODE}",
-        ".option klu",
+        ".option klu rshunt=1e12",
         ".save v(vdd) v(bclk) v(xdut.a) v(xdut.b) v(upd) v(code0) v(code1) v(code2) v(code3)",
         "+ v(code4) v(code5) v(code6)",
         ".control",
@@ -394,7 +395,7 @@ def skew_deck(include_stage: bool) -> tuple[str, list[str], list[str]]:
     ] + ([f".include {ROOT}/spice/dcdl_stage.spice"] if include_stage else []) + [
         "xl1 rp rn t1p t1n 0 0 0 0 0 0 0 vbn vbp vdd 0 dcdl_stage",
         "xtw sp sn tsp tsn vdd 0 0 0 0 0 0 vbn vbp vdd 0 dcdl_stage",
-        ".option klu",
+        ".option klu rshunt=1e12",
         ".save v(vdd) v(rp) v(sp)",
         ".control",
         "tran 20p 35n",
