@@ -503,9 +503,10 @@ Departures from the plan
   prediction: waiting for the table run would put the two longest runs in series (8 min
   at ss_cold). code_sigma_lsb is the quiet-supply figure (dither, jitter, the static
   offset at one sigma); code_sigma_ripple_lsb, with the ripple row's square added, is
-  printed beside it. The receiver skew and arbiter offset sigmas come from 6 and 8
-  mismatch samples at each corner inside the bench (about 30 % uncertain each), not the
-  20-sample rows at tt.
+  printed beside it. The receiver skew and arbiter offset sigmas come from 8 mismatch
+  samples each at every corner inside the bench (about 27 % uncertain), not the 20-sample
+  rows at tt; the skew runs load each receiver with the one delay stage it drives
+  (schematic), not the whole extracted line, to keep the bench short.
 - Loop bench: one calibration run at the called-for code (70) instead of codes 0, 127 and
   64, and 8 updates instead of 14 (R8); ripple bench without a quiet run (its quiet code
   is the called-for code 64, which reads the excursion up to 1 LSB high).

@@ -28,6 +28,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -117,11 +118,14 @@ def dnl(run: Path, label: str) -> None:
 
 def code_runs(run: Path, bench: str, label: str, title: str, name: str, ref: str) -> None:
     fig, ax = plt.subplots(figsize=(6, 3.4))
-    for corner in CORNERS:
+    # the corners often read the same codes: each trace is drawn 0.12 code apart
+    for k, corner in enumerate(CORNERS):
         log = run / "spec" / bench / corner / "run.log"
         seq = updates(read(log), log)
-        ax.step(range(1, len(seq) + 1), seq, where="post", color=COLOURS[corner],
-                label=corner)
+        shift = 0.12 * (k - 1)
+        ax.plot(range(1, len(seq) + 1), [c + shift for c in seq], "o-", ms=3, lw=1,
+                color=COLOURS[corner], label=f"{corner} ({shift:+.2f} for sight)")
+    ax.yaxis.set_major_locator(matplotlib.ticker.MaxNLocator(integer=True))
     ax.set_xlabel("update")
     ax.set_ylabel("code")
     ax.set_title(f"{title} ({label})", fontsize=9)
@@ -142,7 +146,10 @@ def rx_amplitude(sweep: Path, label: str) -> None:
     ax.set_xscale("log")
     ax.set_xlabel("input amplitude at the pin (mV peak)")
     ax.set_ylabel("pin to rp (ps)")
-    ax.set_title(f"Receiver delay against amplitude, schematic ({label})", fontsize=9)
+    ax.axvline(100, color="k", lw=1, ls="--")
+    ax.text(103, ax.get_ylim()[0] + 10, "100 mV: the specified least input", fontsize=7)
+    ax.set_title("Receiver delay against amplitude, schematic (bench rx_sweep, "
+                 "make datasheet-runs)", fontsize=9)
     ax.grid(alpha=0.3, which="both")
     ax.legend(fontsize=8)
     save(fig, "datasheet_rx_amplitude.png")

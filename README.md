@@ -27,7 +27,11 @@ stages under an offset servo, a built-in offset against the amplitude term, CMOS
 `spice/bias.spice` (low-voltage cascoded mirror, replica-bias loop), `spice/dcdl*.spice`
 (the line, its array, the twin stage, output stages and clock driver),
 `spice/pd.spice` (StrongARM-style arbiter), `rtl/davit_logic.sv` (divider and
-accumulator), `spice/davit.spice` (the top, wiring only). The delay line is drawn by
+accumulator), `spice/davit.spice` (the top, wiring only). The model of the loop,
+`model/davit_model.py` (numpy: the loop law and the error terms as equations), runs on
+block simulations that bench `model` makes at each corner (`model/run_model.py`,
+`model/blocks.py`). The logic goes through the kit's stock OpenROAD flow by
+`flow/run.sh` (bench `flow`). The datasheet is `doc/datasheet.md`. The delay line is drawn by
 `layout/dcdl.py` (klayout.db, the kit's PCells; picture `doc/dcdl_layout.png`), checked and
 extracted in `signoff/dcdl.toml`; every bench of `signoff/davit.toml` simulates its
 extraction in the form of `layout/merge_extracted.py` (fingers merged, dummies left out).
@@ -44,74 +48,80 @@ drivers on top, the output stages and clock driver below; 269.5 x 121 um.
 
 ## Results
 
-From `bash .ci/run` in a clean clone (a path with capitals) on 2026-12-22, 21:36-21:54,
-at commit "Receiver edges searched from 1.5 ns before the clock's crossing; ..."; the
-tables are the run's spec/table.md of each configuration (the next clean-clone run,
-22:11-22:29 at commit "Crossings run for every block and recorded", wrote the same
-table), with signoff's words "on the
-schematic" dropped from the status column: in `signoff/davit.toml` the delay line is its
-**extracted layout** (capacitance only, layout/merge_extracted.py's form) and the other
-blocks (rx, bias, pd) are **schematics** with estimated wire loads, so every transistor
-figure below is that mix; the logic rows are RTL simulations. The verdicts: SIGNOFF OPEN
-for davit.toml (every row that failed, or has no figure, is on `signoff/pending` with its
-reason: the model and the logic's flow are not built, supply_slope is missed at -40 C,
-rx_ampm at ss_cold and ff_hot, rx_ampm_mismatch has no figure), SIGNOFF PASS for
-dcdl.toml. The rows after "Detailed-router violations" are the project's own
-(doc/design_review.rst). Where a row runs at several corners, "Least" and "Greatest" span
-them.
+From `bash .ci/run` in a clean clone on 2026-12-23, 01:38-02:01 (23.2 min), at commit
+"Flow script runs ORFS's make without a calling make's flags; ...": the tables are the
+run's spec/table.md of each configuration, with signoff's words "on the schematic"
+dropped from the status column. In `signoff/davit.toml` the delay line is its **extracted
+layout** (capacitance only, layout/merge_extracted.py's form) and the other blocks (rx,
+bias, pd) are **schematics** with estimated wire loads, so every transistor figure below
+is that mix; the rows marked (model) come from model/davit_model.py on block runs made in
+the same bench at each corner; the logic rows are RTL simulations and the routed flow.
+The verdicts: SIGNOFF OPEN for davit.toml (every row that failed, or has no figure, and
+the one planted fault not counted as caught are on `signoff/pending` with their reasons:
+supply_slope is missed at -40 C, rx_ampm_mismatch has no figure, the receiver coupling
+fault is a listed miss), SIGNOFF PASS for dcdl.toml. The rows after "Detailed-router
+violations" are the project's own (doc/design_review.rst). Where a row runs at several
+corners, "Least" and "Greatest" span them. doc/datasheet.md has the same table with the
+source of each row, the model's error terms at each corner, and the curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Delay-line span, code 0 to 127, each corner at -40 and 85 C (extracted layout) | at least 1.6 | 1.8446 | ns | ff_hot temp=85 | 1.8446 | 2.8761 | met |
-| DNL at every major carry (codes 16k-1 to 16k), 20 mismatch samples (extracted layout) | at least -1 | -0.14341 | LSB | tt sample 15 | -0.14341 | 0.032235 | met |
+| Delay-line span, code 0 to 127, each corner at -40 and 85 C (extracted layout) | at least 1.6 | 1.8443 | ns | ff_hot temp=85 | 1.8443 | 2.8657 | met |
+| DNL at every major carry (codes 16k-1 to 16k), 20 mismatch samples (extracted layout) | at least -1 | -0.12726 | LSB | tt sample 7 | -0.12726 | 0.036611 | met |
 | Updates from preset until the code stays within 1 LSB of a 6 LSB bench offset | at most 10 | 5 | updates | tt | 5 | 5 | met |
 | Mean locked code shift over 1.08 to 1.32 V at typical | at most 3 | 1 | LSB | tt | 1 | 1 | met |
 | Code excursion from the quiet code, 50 mV pp 10 MHz square on the supply, 12 updates | at most 2 | 1 | LSB | tt | 1 | 1 | met |
-| Locked-code standard deviation with bang-bang dither (model) | at most 0.8 |  | LSB |  |  |  | not measured |
-| Supply current, locked, at typical | at most 3.6 | 3.4545 | mA | tt | 3.4545 | 3.4545 | met |
-| Locked-code drift over -40 to 85 C at typical (stretch) | at most 4 | 2.5 | LSB | tt | 2.5 | 2.5 | met (stretch) |
-| Receiver-pair skew sigma at 100 mV peak under mismatch (stretch) | at most 3 | 1.253 | LSB | tt, sigma of 20 samples | 1.253 | 1.253 | met (stretch) |
+| Locked-code standard deviation with bang-bang dither (model) | at most 0.8 | 0.65324 | LSB | ff_hot | 0.57182 | 0.65324 | met |
+| Supply current, locked, at typical | at most 3.6 | 3.437 | mA | tt | 3.437 | 3.437 | met |
+| Locked-code drift over -40 to 85 C at typical (stretch) | at most 4 | 2 | LSB | tt | 2 | 2 | met (stretch) |
+| Receiver-pair skew sigma at 100 mV peak under mismatch (stretch) | at most 3 | 1.1398 | LSB | tt, sigma of 20 samples | 1.1398 | 1.1398 | met (stretch) |
 | Mean locked code within 1 LSB of the code the bench's sensor delay calls for, at typical | at most 1 | 0 | LSB | tt | 0 | 0 | met |
 | Mean locked code within 1 LSB of the code the bench's sensor delay calls for, every corner | at most 1 | 0.5 | LSB | ss_cold | 0 | 0.5 | met |
 | Replica-bias loop phase margin | at least 45 | 80.041 | deg | ss_cold | 80.041 | 83.277 | met |
-| Bias generator settled to 1 % after the supply ramp | at most 1000 | 192.66 | ns | ss_cold | 121.92 | 192.66 | met |
-| Both receivers toggling at the input period, duty 40 to 60 %, after the supply ramp | at most 1000 | 126.54 | ns | ss_cold | 13.655 | 126.54 | met |
-| Model's mean locked code against the transistors' at the same corner | at most 1 |  | LSB |  |  |  | not measured |
+| Bias generator settled to 1 % after the supply ramp | at most 1000 | 199.02 | ns | ss_cold | 121.76 | 199.02 | met |
+| Both receivers toggling at the input period, duty 40 to 60 %, after the supply ramp | at most 1000 | 163.91 | ns | ss_cold | 7.2107 | 163.91 | met |
+| Model's mean locked code against the transistors' at the same corner | at most 1 | 0.58081 | LSB | ff_hot | 0.041891 | 0.58081 | met |
 | Self-checking logic bench against its reference model (Icarus) | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Outputs that are x or z after reset (Icarus) | at most 0 | 0 | outputs | tt | 0 | 0 | met |
-| Worst setup slack, slow corner, 5 % derate, routed | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, fast corner, 5 % derate, routed | at least 0 |  | ns |  |  |  | not measured |
-| Detailed-router violations | at most 0 |  | violations |  |  |  | not measured |
+| Worst setup slack, slow corner, 5 % derate, routed | at least 0 | 0.7277 | ns | tt | 0.7277 | 0.7277 | met |
+| Worst hold slack, fast corner, 5 % derate, routed | at least 0 | 0.1693 | ns | tt | 0.1693 | 0.1693 | met |
+| Detailed-router violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Code at the 9th update after a release at code 0 against a sensor calling for 126 (S1) | at least 9 | 65 | code | ss_cold | 65 | 65 | met |
 | Delay-cell tail Vds - Vdsat at the low level, .op (R5) | at least 50 | 82.531 | mV | ss_cold | 82.531 | 401.8 | met |
 | Share of the cell current in the load's diode half at the low level, .op (R5) | at least 30 | 38.154 | % | ss_cold | 38.154 | 55.658 | met |
 | Replica error amplifier's tail \|Vds\| - \|Vdsat\|, .op (R5, S2) | at least 50 | 153.98 | mV | ss_cold | 153.98 | 225.9 | met |
 | Tail-copy over tail current, change from 1.08 to 1.32 V, .op (R1) | at least -0.5, at most 0.5 | -0.057677 | % | ss_cold | -0.057677 | -0.031795 | met |
 | Arbiter time offset with its drivers, sigma of 20 mismatch samples, in LSB of the tt line (stretch: the model takes it) | at most 0.33 | 0.1839 | LSB | tt, sigma of 20 samples | 0.1839 | 0.1839 | met (stretch) |
-| Supply slope of a - b at code 64, inside the supply range of each corner, each corner at -40 and 85 C (R1) | at least -0.15, at most 0.15 | 0.45 | ps/mV | ss_cold temp=-40 | 0.0102 | 0.45 | missed |
-| Path difference a - b at the arbiter, sense channel 100 to 200 mV peak, override at code 64 | at most 1 | 0.46633 | LSB | tt | 0.46633 | 0.46633 | met |
-| One receiver's delay at 100 mV minus at 400 mV peak (single-ended, 50 ohm), in LSB of the corner, nominal | at most 1 |  | LSB |  |  |  | not measured |
+| Supply slope of a - b at code 64, inside the supply range of each corner, each corner at -40 and 85 C (R1) | at least -0.15, at most 0.15 | 0.4516 | ps/mV | ss_cold temp=-40 | 0.0132 | 0.4516 | missed |
+| Path difference a - b at the arbiter, sense channel 100 to 200 mV peak, override at code 64 | at most 1 | 0.48422 | LSB | tt | 0.48422 | 0.48422 | met |
+| One receiver's delay at 100 mV minus at 400 mV peak (single-ended, 50 ohm), in LSB of the corner, nominal | at most 1 | 0.5009 | LSB | tt | 0.070899 | 0.5009 | met |
 | The same delay difference (signed) over 20 fixed-seed mismatch samples at typical, sigma | at most 0.33 |  | LSB |  |  |  | not measured |
 
 The drawn line alone (`signoff run signoff/dcdl.toml`, same CI run: zero DRC errors, LVS
-match of 581 devices, extraction, planted layout fault caught by LVS):
+match, extraction, planted layout fault caught by LVS):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Delay-line span, code 0 to 127, each corner at -40 and 85 C, the drawn line alone (extracted layout) | at least 1.6 | 1.8017 | ns | ff_hot temp=85 | 1.8017 | 2.9162 | met |
 
-Figures printed beside the rows in the same run (bench dcdl, extracted line): the supply
-slope of each part at ss_cold -40 C, reference receiver -0.565, sense receiver -0.564,
-line +0.829, twin stage +0.346 ps/mV; ampm_shift, a row at tt only, reads 0.38 / 0.87 LSB
-at ss_cold -40 / 85 C and 0.02 / 1.22 LSB at ff_hot -40 / 85 C (over 1 at ff_hot 85 C);
-rx_ampm's receiver delay at 100 mV (pin to rp) is +4.7 ps at tt and +197 ps at ss_cold.
+Planted faults, same run: the swing reference's tail copy at L 0.5 um (caught by
+r1_tail_tracking), the arbiter's precharge device at L 13 um (lock_typical), the logic's
+rail compares swapped (logic_bench), a via left out of the drawn line (LVS); the receiver
+coupling cmim 2.83 um wide is not counted as caught (code_sigma 0.99 LSB at ff_hot, but
+the model errors at ss_cold: doc/attempts/fault_circuit_model.md).
 
-![The loop at tt from preset](doc/loop_tt.png)
+Figures printed beside the rows in the same run: the model's code sigma with the ripple
+square added (not a row) 0.75 / 0.59 / 0.67 LSB at tt / ss_cold / ff_hot; the supply slope
+of each part at ss_cold -40 C (bench dcdl, extracted line), line +0.918 against the twin
+stage's +0.402 ps/mV; ampm_shift, a row at tt only, reads -1.31 / -0.78 LSB at ss_cold
+-40 / 85 C and -0.25 / -0.68 LSB at ff_hot -40 / 85 C (signed); rx_ampm's receiver delay
+at 100 mV (pin to rp) is -125 ps at tt and +37 ps at ss_cold (the coupling's phase advance
+exceeds the receiver's own delay at tt).
 
-The loop at tt from preset (`make demo`, which wrote this PNG through scripts/demo.py from
-bench `loop`, run of 2026-12-22 12:21, on the first circuit: all schematic, before the
-receivers, bias and drawn line of revision 2; not redrawn since): one code a 50 ns update
-from 64 to the called-for 70, then the two-code cycle 69/70. The same bench in the CI run
-above settled in 5 updates at every corner, within 0.5 LSB of the called-for code.
+![The loop from preset at each corner](doc/datasheet_lock.png)
+
+The loop from preset at each corner (bench loop, the CI run above; scripts/datasheet_plots.py):
+one code a 50 ns update from 64 to the called-for 70, then the two-code cycle.
 
 ## Sign-off
 
@@ -132,6 +142,9 @@ drawn line (DRC, LVS, extraction, its span); each prints a verdict as its last l
 views in build/logic; the delay line's GDS in build/gds from layout/dcdl.py, Magic's
 extraction of it and its simulation view in build/pex). `.ci/run` installs the Python
 packages it uses and calls `make test`. `make outside-ci` and `make crossings` run what
-is too long for CI (doc/budgets.md records them). Tools taken from the machine: ngspice
-45, Icarus Verilog, Verilator, Yosys, KLayout (with `$PYTHON_EXE`, a Python that has its
-klayout.db module), Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
+is kept out of CI (doc/budgets.md records them); `make flow` runs the logic's OpenROAD
+flow alone; `make datasheet-runs` and `make datasheet-plots RUN=... LABEL=...` make the
+datasheet's curves. Tools taken from the machine: ngspice 45, Icarus Verilog, Verilator,
+Yosys, OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`), KLayout (with `$PYTHON_EXE`, a
+Python that has its klayout.db module), Magic and netgen, the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`.

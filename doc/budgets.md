@@ -7,38 +7,49 @@ which run a figure comes from.
 
 ## CPU time of each bench run
 
-From the CI run of a clean clone on 2026-12-22 (21:36-21:54, `bash .ci/run`, 8 cores,
-commit "Receiver edges searched from 1.5 ns before the clock's crossing; ..."): each run's
-wall time from the creation of its deck to the last write of its log, with signoff
-running up to 8 runs at once. pytest (135 tests, 75 s) runs beside signoff.
+From the CI run of a clean clone on 2026-12-23 (01:38-02:01, `bash .ci/run`, 8 cores,
+commit "Flow script runs ORFS's make without a calling make's flags; ..."): each run's
+wall time from the creation of its deck (or, for a command, its header) to the last
+write of its logs, with signoff running up to 8 runs at once; pytest (300 tests, 86 s)
+runs beside signoff. For most of the run one more ngspice process shared the machine
+(`make datasheet-runs`, 01:39-01:58). The model bench is one run of four ngspice lanes
+(model/run_model.py), so its CPU is up to four times its wall time.
 
 | bench | runs | each (min) | sum (min) |
 |---|---|---|---|
 | bias_op | 3 | ff_hot 0.0, ss_cold 0.0, tt 0.0 | 0.0 |
-| dcdl | 7 | ff_hot_temp_-40 1.8, ff_hot_temp_85 1.6, ss_cold_temp_-40 2.8, ss_cold_temp_85 1.5, tt 2.1, tt_temp_-40 1.9, tt_temp_85 1.9 | 13.6 |
-| dcdl_dnl | 20 | 1.6-2.0 | 35.0 |
-| idd | 1 | tt 4.2 | 4.2 |
-| loop | 3 | ff_hot 2.9, ss_cold 5.9, tt 2.6 | 11.4 |
-| loop_supply | 1 | tt 4.7 | 4.7 |
-| loop_temp | 1 | tt 5.8 | 5.8 |
-| pd_offset | 20 | 0.1-0.1 | 1.8 |
-| replica | 3 | ff_hot 0.1, ss_cold 0.4, tt 0.1 | 0.7 |
-| ripple | 3 | ff_hot 5.7, ss_cold 9.2, tt 4.1 | 18.9 |
-| rx | 20 | 0.5-0.7 | 11.6 |
-| rx_ampm | 23 | 0.3-2.1 | 13.6 |
-| startup | 3 | ff_hot 3.3, ss_cold 2.9, tt 3.5 | 9.7 |
-| all | 108 | | 131.1 |
+| dcdl | 7 | 1.6-3.7 | 14.7 |
+| dcdl_dnl | 20 | 2.1-2.5 | 44.6 |
+| flow | 1 | 1.0 (two threads) | 1.0 |
+| idd | 1 | tt 4.0 | 4.0 |
+| logic | 1 | 0.0 | 0.0 |
+| loop | 3 | ff_hot 3.9, ss_cold 4.6, tt 3.5 | 11.9 |
+| loop_supply | 1 | tt 6.8 | 6.8 |
+| loop_temp | 1 | tt 4.7 | 4.7 |
+| model | 3 | ff_hot 2.7, ss_cold 4.0, tt 3.0 (wall; four lanes) | 9.8 |
+| override_stick | 1 | ss_cold 3.3 | 3.3 |
+| pd_offset | 20 | 0.1 | 1.5 |
+| replica | 3 | ff_hot 0.1, ss_cold 0.3, tt 0.1 | 0.6 |
+| ripple | 3 | ff_hot 5.9, ss_cold 5.9, tt 6.2 | 18.1 |
+| rx | 20 | 0.4-0.5 | 8.5 |
+| rx_ampm | 23 | 0.2-1.4 | 13.6 |
+| startup | 3 | ff_hot 2.6, ss_cold 2.1, tt 2.4 | 7.1 |
+| all | 114 | | 150.3 |
 
-signoff/dcdl.toml (the drawn line alone) took about 1 min in all: DRC 7 s, LVS and
-extraction 2 s each, its span bench 6 runs of 0.3-0.7 min.
+The planted faults took 194 s after the rows (the receiver coupling fault reruns the
+model at three corners); signoff/dcdl.toml (the drawn line alone) about 1 min: DRC 6 s,
+LVS and extraction 2 s each, its span bench.
 
-The whole CI took 17.8 min of wall time (133 CPU-min): inside the 30 min limit. One run
-took more than the 8 minutes a run may take: ripple at ss_cold, 9.2 min with 8 runs at
-once (its 12 updates are the specification's); it is on signoff/pending (cpu_budget).
-The next clean-clone run (22:11-22:29, commit "Crossings run for every block and
-recorded", same benches) took 17.5 min; ripple at ss_cold took 8.0 min there.
+The whole CI took 23.2 min of wall time: inside the 30 min limit. The longest single run
+was loop_supply at tt, 6.8 min; every run stayed under the 8 minutes a run may take. In
+the run before the KLU change (2026-12-22 21:36-21:54, 17.8 min for fewer benches: no
+model, flow or override_stick) ripple at ss_cold took 9.2 min.
 
-The ripple deck now selects KLU (.option klu) in place of Sparse 1.3. Sparse's time to
+The ripple deck selects KLU (.option klu) in place of Sparse 1.3, and so do the loop and
+override_stick benches and the model's whole-top decks, each with rshunt=1e12 (1 TOhm from
+every node to ground): with KLU alone the ripple deck's first operating point at ss_cold
+fell back to a transient one in CI (2026-12-23 00:53), and with rshunt it converges by
+gmin stepping (op-only copies of that deck). Sparse's time to
 factor the matrix depended on the corner: of ripple's 650 ns run it took 184 s of 422 s
 of analysis at ss_cold and 18 s of 252 s at tt; KLU took 15 and 14 s (ngspice rusage on
 copies of the signoff decks, 2026-12-23 00:05-00:37). The rest is the devices' evaluation,
@@ -54,9 +65,8 @@ cores), the same 12 codes and figure (1 LSB) before and after at each corner:
 | ff_hot | 4.2 (00:14) | 4.1 (00:37) |
 
 At tt the two solvers took the same CPU (264 and 258 s, copies run side by side,
-00:29-00:37). The loop bench at ss_cold, which still uses Sparse, took 6.5 min (signoff
-sim, 00:19); a copy with KLU took 3.4 min with the same codes, sensor delay and figures
-(00:27).
+00:29-00:37). The loop bench at ss_cold with Sparse took 6.5 min (signoff sim, 00:19); a copy with KLU
+took 3.4 min with the same codes, sensor delay and figures (00:27).
 
 What made room for the extracted line: Magic's netlist holds every finger of a
 transistor as its own device and keeps the layout's dummies (669 transistors against
