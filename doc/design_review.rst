@@ -496,12 +496,14 @@ Departures from the plan
   between limit cycles seldom, and at 20,000 ten seeds spread 0.03 LSB against the 0.02
   the figure must hold to (tests/test_model.py shows two seeds within 0.02). The table
   from bit weights is anchored at the calibration code (70): each weight is measured
-  alone from code 0, and their sum missed the line by 0.66 LSB at code 70 at ss_cold
-  (table_error_cal_lsb; model_mean_code_table, the mean the table alone gives, is printed
-  beside the row's figure). The transistors' four-update lock starts from the called-for
+  alone from code 0, and their sum missed the line by 0.63 LSB at code 70 at ss_cold
+  (table_error_cal_lsb, bench model, clean-clone CI run of 2026-12-23 01:38-02:01;
+  model_mean_code_table, the mean the table alone gives, is printed beside the row's
+  figure). The transistors' four-update lock starts from the called-for
   code 70, set by its own calibration as in the loop bench, not from the model's
   prediction: waiting for the table run would put the two longest runs in series (8 min
-  at ss_cold). code_sigma_lsb is the quiet-supply figure (dither, jitter, the static
+  at ss_cold with Sparse, signoff sim of bench model, 2026-12-22 23:41-23:49, schematic
+  blocks, extracted line). code_sigma_lsb is the quiet-supply figure (dither, jitter, the static
   offset at one sigma); code_sigma_ripple_lsb, with the ripple row's square added, is
   printed beside it. The receiver skew and arbiter offset sigmas come from 8 mismatch
   samples each at every corner inside the bench (about 27 % uncertain), not the 20-sample

@@ -10,7 +10,7 @@ export PLATFORM    = ihp-sg13g2
 export VERILOG_FILES = $(DAVIT_ROOT)/rtl/davit_logic.sv
 export SDC_FILE      = $(FLOW_SRC)/constraints.sdc
 
-# Timing at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty in one session:
+# Timing at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty in one OpenROAD run:
 # repair sees both. SLOW_LIB_FILES and FAST_LIB_FILES are the platform's own.
 export CORNERS = slow fast
 # Hold is repaired to 50 ps past zero: repair works on estimated parasitics, the figures
@@ -34,6 +34,6 @@ export FASTROUTE_TCL = $(FLOW_SRC)/fastroute.tcl
 # Filler only: the kit's decap cells are left out of the fill list.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# Worst setup and hold slack of each corner, in the final report's session (after OpenRCX),
+# Worst setup and hold slack of each corner, inside the final report's OpenROAD process (after OpenRCX),
 # for flow/flow_figures.py.
 export POST_FINAL_REPORT_TCL = $(FLOW_SRC)/corner_slack.tcl

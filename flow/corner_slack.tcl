@@ -1,4 +1,4 @@
-# Run by the flow's final report (POST_FINAL_REPORT_TCL) in its own session: the routed
+# Run by the flow's final report (POST_FINAL_REPORT_TCL) in its own OpenROAD process: the routed
 # design, its OpenRCX parasitics and the SDC are loaded, clocks propagated. Writes the worst
 # setup and hold slack of each Liberty corner (an OpenSTA scene) in ns to
 # reports/.../6_corner_slack.rpt, one line each, e.g.

@@ -6,7 +6,7 @@
 WORK_HOME is the flow's work folder (build/flow). Two files of the run are read:
 
   reports/ihp-sg13g2/davit_logic/base/6_corner_slack.rpt
-      written in the final report's session by flow/corner_slack.tcl, on the routed design
+      written inside the final report's OpenROAD process by flow/corner_slack.tcl, on the routed design
       with its extracted parasitics: one line `corner NAME CHECK SLACK_NS` for each Liberty
       corner (slow, fast) and check (setup_ws, hold_ws).
   logs/ihp-sg13g2/davit_logic/base/5_2_route.json

@@ -191,7 +191,7 @@ otherwise; "scratch" means a one-off deck run while sizing, not a committed benc
   rows' margin for the crossings without closing them.
 - Fix: none (doc/attempts/rx_ampm.md, attempt 5): it needs Ix that goes as 1 / R.
 
-### The rx_ampm bench's LSB run looks for the receiver's edge from 12.4 ns (open)
+### The rx_ampm bench's LSB run looked for the receiver's edge from 12.4 ns
 - Seen: "rx_ampm: code 127: the line's edge was not found" at tt and ff_hot with the
   receiver of 2026-12-22 23:38, and at ff_hot with the receiver before it once its
   settling guard was lifted in a copy of the deck (2026-12-22 23:58).
@@ -199,9 +199,10 @@ otherwise; "scratch" means a one-off deck run while sizing, not a committed benc
   is below -0.1 ns (its coupling's phase advance: -0.13 ns at ff_hot before, -0.13 / -0.27
   ns at tt / ff_hot now) that edge belongs to the crossing at 18.75 ns, and its code-127
   delay ends after the 20 ns run.
-- Fix: not made here (bench measurement code): the search should start from the input's
-  crossing less 1.5 ns, as rx_edges.ctl does. With it starting at 11.4 ns the decks run
-  through (doc/attempts/rx_ampm.md).
+- Fix: benches/rx_ampm.sp finds pin's rising zero crossing after 12.4 ns and searches rp
+  from 1.5 ns before it, as rx_edges.ctl does, in both line-delay runs. rx_ampm then read
+  0.50 / 0.15 / 0.07 LSB (signed +0.50 / -0.15 / -0.07) at tt / ss_cold / ff_hot (CI run
+  of a clean clone, 2026-12-23 01:38-02:01, schematic receiver, extracted line).
 
 ### The receiver's edge comes before the bench clock's crossing
 - Seen: the dcdl bench stopped with "part_times: an edge was not found".
@@ -457,7 +458,7 @@ otherwise; "scratch" means a one-off deck run while sizing, not a committed benc
   and one worst hold slack over the slow and fast corners together, and this OpenROAD's
   report_worst_slack takes no corner.
 - Cause: OpenSTA here names corners scenes; the flow's reports do not split them.
-- Fix: flow/corner_slack.tcl, run in the final report's own session
+- Fix: flow/corner_slack.tcl, run inside the final report's own OpenROAD process
   (POST_FINAL_REPORT_TCL, after OpenRCX), writes each corner's worst setup and hold slack
   (sta::worst_slack_scene) to 6_corner_slack.rpt; flow/flow_figures.py takes the worst of
   the two corners for each check and names the corner that binds. Its figures agree with
@@ -504,8 +505,8 @@ otherwise; "scratch" means a one-off deck run while sizing, not a committed benc
   +22 ps the reference edge fell just before that time and the sense edge just after,
   so the reference edge of the next period was paired with it.
 - Fix: the sense edge is the first after half a period before its reference edge
-  (model/blocks.py, skew_deck). benches/rx.sp pairs its edges the same old way: on
-  signoff/pending until its measurement is moved and tested.
+  (model/blocks.py, skew_deck); benches/rx.sp does the same through lib/rx_skew.ctl
+  (below).
 
 ### A planted arbiter slip that the model's rows do not catch
 - Seen: with the arbiter's precharge device XPYA at L = 13 um (tests/cases/
@@ -521,3 +522,37 @@ otherwise; "scratch" means a one-off deck run while sizing, not a committed benc
   of the same copy, 00:11-00:15): it is a [[fault]] of signoff/davit.toml with that row.
   The planted fault that must move a model figure is a different slip (see
   signoff/davit.toml's faults).
+
+### KLU's operating point fell back to a transient one at ss_cold
+- Seen: in the clean-clone CI run of 2026-12-23 00:53-01:15 signoff noted that bench
+  ripple's operating point at ss_cold "converged only by ngspice's transient fallback";
+  the model's supply/amplitude deck with KLU did the same in a signoff sim at ss_cold
+  (00:45).
+- Cause: with KLU, gmin and source stepping both failed on the whole top at ss_cold
+  -40 C (op-only copies of the ripple deck; Sparse converges there by source stepping).
+- Fix: rshunt=1e12 (1 TOhm from every node to ground) beside KLU in ripple, loop,
+  override_stick and the model's line, lock and skew decks: the op-only copy converges by
+  gmin stepping; the model's aux decks keep Sparse. The next two clean-clone runs
+  (01:38-02:01, 02:12-02:33) logged no transient operating point and read the same
+  figures as each other.
+
+### The flow stopped under `make test`
+- Seen: in the clean-clone CI run of 2026-12-23 00:53-01:15 bench flow exited with 3:
+  ORFS's make stopped with "No rule to make target ...2_1_floorplan.sdc" and "Waiting
+  for unfinished jobs"; run alone (`signoff sim signoff/davit.toml flow`) it routed.
+- Cause: flow/run.sh ran under `make test`'s `$(MAKE) -j2`, and ORFS's own make took the
+  calling make's jobserver flags from MAKEFLAGS.
+- Fix: flow/run.sh runs ORFS's make with MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES
+  taken out of its environment; `make -j2 flow` then routed (setup 0.728 ns, hold
+  0.169 ns, 0 violations), and so did the next two clean-clone CI runs.
+
+### Bench rx reads its second skew edge after its code step (open)
+- Seen: with the receiver of 2026-12-22 23:38, rp rises at about 37.4 ns, just before the
+  37.6 ns from which lib/rx_skew.ctl takes rp's edges: the two edges read are at about
+  43.6 and 49.9 ns, and the second comes after the override's step to code 127 at 45 ns
+  (found while moving the measurement into lib/rx_skew.ctl, signoff sim at tt,
+  2026-12-23 00:00).
+- Cause: the receiver's delay moved by about -0.2 ns (its coupling's phase advance), and
+  the deck's fixed times were set for the receiver before it.
+- Fix: none yet; the second pair is read with the line at code 127 (rp's load moves
+  only through the first stage's Miller capacitance). On signoff/pending (rx_skew_timing).

@@ -5,8 +5,9 @@ of the model; the step that built the model asks that one fail a row of the mode
 (code_sigma, at most 0.8 LSB; model_agreement, at most 1 LSB). Each slip below was
 applied to a copy of the project and bench model run there (`signoff sim
 signoff/davit.toml model --corner C`, extracted line, schematic receivers, bias and
-arbiter), 2026-12-23. Figures of the unchanged circuit at the same time: code_sigma 0.62 /
-0.58 / 0.68 LSB at tt / ss_cold / ff_hot, agreement 0.32 / 0.44 / 0.61 LSB.
+arbiter), 2026-12-23 00:05-01:35. Figures of the unchanged circuit (bench model in the
+clean-clone CI run of 2026-12-23 01:38-02:01): code_sigma 0.578 / 0.572 / 0.653 LSB at
+tt / ss_cold / ff_hot, agreement 0.04 / 0.43 / 0.58 LSB.
 
 The model's rows are hard to fail by a slip: agreement holds the model against the
 transistors, and the model's line run measures whatever the slip does to the line and
