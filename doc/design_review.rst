@@ -47,10 +47,11 @@ corner is named. Where a part is not built, the row says so and the part is on
      - Double injection at vbp with the whole vbp load in place (bias_core splits the amp
        output from the loaded net).
      - bench replica with benches/stability.py, tested on a two-pole loop of known margin
-       and shown to read high with an L-C break (tests/test_stability.py); 81.4-85.5 deg
-       over the three corners (CI run of 2026-12-22 12:55, schematic). Its load is nine
-       delay cells, not yet the whole dcdl (pending: replica_load).
-       The vdd-step overshoot cross-check is not built.
+       and shown to read high with an L-C break (tests/test_stability.py), with the whole
+       dcdl (extracted) as vbp's load: 80.0-83.3 deg over the three corners (clean-clone
+       CI run of 2026-12-23 01:38-02:01, bias schematic). The vdd-step cross-check
+       (benches/replica_step.sp) is built but cannot resolve a margin past 76.3 deg: no
+       row (doc/attempts/replica_step.md, signoff/pending).
    * - R4
      - Span at ff with bcs passives near 1.56-1.64 ns against 1.6 ns.
      - serious
@@ -86,9 +87,9 @@ corner is named. Where a part is not built, the row says so and the part is on
      - serious
      - One multi-finger switch per bit per tap node; .op starts; short runs; 50 ps largest
        step in the loop benches; one calibration run in the loop bench.
-     - doc/budgets.md: each run's time from the CI run of a clean clone: 214 run-minutes,
-       29.4 min of CI on 8 cores (limit 30); seven runs over 8 min (ripple at ss_cold
-       12.4 min the longest), on signoff/pending (cpu_budget).
+     - doc/budgets.md: each run's time from the clean-clone CI run of 2026-12-23
+       01:38-02:01: 150 run-minutes, 23.2 min of CI on 8 cores (limit 30); the longest
+       run loop_supply at 6.8 min, none over 8 min (KLU in the longest whole-top decks).
    * - R9
      - Full-size replica and reference make the bias 0.35 mA.
      - minor

@@ -168,11 +168,11 @@ What the scratch runs showed (2026-12-22 23:15-23:25):
 ## Where it stands
 
 rx_ampm: met at tt, ss_cold and ff_hot (attempt 3; not at two of the crossings, attempt
-5), once the bench's third run finds its edge. That run looks for rp from 12.4 ns, and
-rp's edge for the crossing at 12.5 ns comes before that whenever the receiver's delay is
-below -0.1 ns (tt and ff_hot now; ff_hot with the receiver as it stood too, -0.134 ns: a
-run of that deck with the guard lifted stopped at the same place, 2026-12-22 23:58). The
-next edge's code-127 delay then ends after the 20 ns run.
+5): 0.501 / -0.152 / -0.071 LSB signed in the clean-clone CI run of 2026-12-23 01:38-02:01
+(schematic receiver, extracted line), after benches/rx_ampm.sp's third run was made to
+search rp from 1.5 ns before pin's crossing (it searched from 12.4 ns, and rp's edge for
+the crossing at 12.5 ns comes before that whenever the receiver's delay is below
+-0.1 ns: tt and ff_hot now).
 
 Other figures of attempt 3 (signoff sim, schematic): rx_skew 1.140 LSB, sigma of 20
 samples at tt (bench rx, 2026-12-23 00:00-00:07; 1.253 before); ampm_shift 0.484 LSB at
