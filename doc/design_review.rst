@@ -479,6 +479,238 @@ its figures (signoff/pending; the attempts are in doc/attempts/supply_slope.md).
      - Scale the cascode to M1's share.
      - Plan not built.
 
+Revision 3: benches where the design is weakest, and the corner splits
+--------------------------------------------------------------------------
+
+Cases C7 to C17 were found on the landed circuit of revision 2 (clean-clone CI, 25.0 min,
+178 CPU-min; scratch copies run with ``signoff sim``, extracted line, schematic rx, bias,
+pd); X1 to X5 are the review of shared/architecture.md's Revision 3. The last column says
+what covers each case in the project as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, now
+   * - C7
+     - Corner splits: at ff, 1.32 V, 85 C with wcs passives the replica loop sat at its
+       rail (vbp 1.059 V, diode half 99 %) and the span fell to 1.24 ns at -40 C (1.6 ns
+       wanted); at ss, 1.08 V, -40 C with bcs passives the diode half carried 12.9 % (R5:
+       30 %). The swing target 17 iref R followed the rppd corner, the load's reach the
+       PMOS corner.
+     - serious
+     - The bias generator's revision 3 (plan and review below): vbp a diode of two load
+       fingers at I_b, the loop drives vbn; the swing is the load's own Vsg, the diode
+       half carries half the cell current at every corner.
+     - signoff/splits.toml (locked row span_splits at ff_wcs and ss_bcs, -40 and 85 C;
+       the project's R5 rows and the replica's margin there), bench bias_op and replica
+       at every corner of signoff/davit.toml.
+   * - C8
+     - Supply and AM-PM read only at code 64, where the line's last stage and the twin
+       carry equal loads; at ss_cold -40 C the a - b slope was 0.215 / 0.45 / 0.65 ps/mV
+       at codes 8 / 64 / 120, the line's own term growing with the code.
+     - serious
+     - Bench dcdl steps the override through codes 8, 64, 120 (then 0 and 127 for the
+       span) in one run at each condition; each figure is printed per code and the row
+       reads the signed worst (benches/lib/pick_worst.ctl).
+     - bench dcdl, rows supply_slope and ampm_shift; tests/test_code_windows.py (worst
+       picked in both orders, unequal lists fail).
+   * - C9 (X4)
+     - a - b read at the first edge after 7 ns from .op: at ss_cold -40 C about 13 ps of
+       ampm_shift's -1.31 LSB was start-up residue.
+     - moderate
+     - Each window reads the same edge one period apart; more than 0.1 LSB between the
+       two and the deck stops with no figure (benches/lib/settle_guard.ctl); the first
+       window at 18.75 ns.
+     - bench dcdl (settle_lsb_nominal, _supply, _ampm printed); tests/test_code_windows.py
+       (a 2.5 ps and a 5 ps step per period, either sign, stop the run; a 1 ps step
+       passes with the second read taken).
+   * - C10
+     - The cell tails' current followed vdd through their output conductance (I_tail /
+       iref 7.7 % over 1.08-1.32 V at tt); the line's supply term grew with the code.
+     - serious
+     - Revision 3's bias regulates the replica's own current; what is left is I_b's
+       cascode (about 0.5 % over the range) and the amplifier's residual (doc/attempts/
+       supply_slope.md, attempts 4 to 6).
+     - bench bias_op, row r1_tail_tracking (I_tail / iref over the range, within 0.5 %);
+       bench dcdl slope_line_ps_per_mv_c8/c64/c120.
+   * - C11
+     - Output stages: the tail was 4/1 um at vbn (about 14 uA) where its comment said a
+       quarter of a cell tail (42 uA); each stage moved -0.4 to -0.7 ps/mV.
+     - moderate
+     - Tail three 4/1 fingers, a quarter of a cell tail (spice/dcdl_out.spice, drawn in
+       layout/dcdl.py, the output row's pitch 11 to 14 um).
+     - bench dcdl slope_out_a/out_b/out_ab_ps_per_mv at each code; dcdl.toml LVS.
+   * - C12
+     - lock_typical and lock_corners took the mean of updates 5-8 of a walk from 64 to 70:
+       a loop locking at 75 passed both.
+     - serious
+     - The lock from four updates after the settling, refused when they span more than
+       two codes.
+     - bench loop (benches/lib/settle_lock.ctl) and its tests.
+   * - C13
+     - model_agreement agreed by construction (target, table anchor and start all at the
+       transistors' code 70).
+     - serious
+     - The model predicts the lock from the sensor delay and the block runs alone; the
+       transistors lock at two fixed sensor delays per corner (codes near 30 and 100).
+     - bench model and tests/test_model*.py.
+   * - C14
+     - rx_startup passed a receiver that toggled 12 periods and stopped; the reference
+       receiver started at 200 mV.
+     - moderate
+     - Toggling to the end of the run, both receivers at 100 mV.
+     - bench startup (benches/lib/rx_toggle.ctl) and its tests.
+   * - C15
+     - supply_shift and temp_drift averaged updates 1-4, which hold the walk from the
+       previous lock.
+     - moderate
+     - Each run starts at its own lock, or the mean is taken after the walk.
+     - benches loop_supply, loop_temp (benches/lib/lock_mean.ctl) and its tests.
+   * - C16
+     - supply_ripple: every decision fell 36-43 ns after a step of the square.
+     - moderate
+     - The square's phase swept once outside CI (1, 3, 6, 12, 25 ns before a decision,
+       every corner), the row run at the worst.
+     - bench ripple; the sweep in doc/budgets.md.
+   * - C17 (X5)
+     - A release of the override before the first clock edge restarted from the preset
+       code, not ovr_code.
+     - moderate
+     - The logic takes ovr_code without a clock edge; the Icarus bench releases before
+       the first edge.
+     - bench logic (tb/davit_logic_tb.sv).
+   * - X1
+     - A receiver without its built-in offset chatters with no input; ngspice's noiseless
+       transient hides it.
+     - serious
+     - Revision 3 item 4 (the next receiver).
+     - Not built: the receiver's no-input row with seeded PWL noise comes with the new
+       receiver (signoff/pending, rx_revision3).
+   * - X2
+     - CPU: the added runs would bring CI to about 260 CPU-min.
+     - serious
+     - Each run budgeted before design; DNL and skew samples on decks of the blocks they
+       measure; KLU in bench dcdl.
+     - doc/budgets.md from the clean-clone run; the 180 CPU-min cap.
+   * - X3
+     - Channel change inside a rollover's setup window can load any code.
+     - serious
+     - Revision 3 item 6 (second sense channel).
+     - Not built (signoff/pending, second_channel).
+   * - X4
+     - See C9.
+     - moderate
+     - See C9.
+     - See C9.
+   * - X5
+     - See C17.
+     - moderate
+     - See C17.
+     - See C17.
+
+Plan: the bias generator, revision 3
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan as it was given to the review below, before the block was designed (its
+figures are from scratch copies of the circuit run while planning, 2026-12-23, schematic
+bias, extracted line):
+
+
+Why
+...
+Measured on the landed circuit (schematic bias, extracted line; `signoff sim`, bench bias_op and bench dcdl):
+
+1. At the corner splits the replica loop leaves R5's window. The landed swing target is 17 iref R (a quarter tail copy through a 4R rppd from vdd, compared with a quarter replica by an error amplifier that drives vbp, the gate of the loads' bias halves). The target follows the rppd corner, while what the symmetric load can reach at a given current follows the PMOS corner. At ff, 1.32 V, 85 C with wcs passives the wanted swing (0.709 V) is more than the diode half alone gives at the full tail current: vbp sits at 1.059 V (the rail), the diode carries 99 % of the current, and the line's span falls to 1.24 ns at -40 C and 1.39 ns at 85 C against the specification's 1.6 ns. At ss, 1.08 V, -40 C with bcs passives the wanted swing is 0.58 V and the diode half carries 12.9 % (R5's rule: at least 30 %).
+2. The cells' tail current follows vdd through the tails' output conductance (I_tail / iref moves 7.2-8.6 % from 1.08 to 1.32 V at every corner, bias_op): the mirror's input device sits at a held Vds of about 0.22 V, the 48/1 um cell tails at vdd - swing - (the input device's drop), which moves 1:1 with vdd, and there is no room for a cascode under the cells (tail Vds - Vdsat 82 mV at ss_cold). The landed swing, I_tail R, follows that current, but the line's delay does not stay at R C: the line's supply slope grows with the code (at ss 1.08 V -40 C, 0.73 ps/mV at code 8 to 1.18 ps/mV at code 120; the whole a - b path 0.215 / 0.45 / 0.65 ps/mV at codes 8 / 64 / 120 against the project's 0.15 budget).
+
+The change (spice/bias.spice; no other block changes)
+.....................................................
+
+Maneatis' replica bias with the control voltage made from the bench reference current:
+- vbp is a reference, not the loop's output. A PMOS diode made of two fingers equal to a load finger (1.75/0.25 um each, the cells' loads are four such fingers for the diode half and four for the bias half) carries I_b = 42.5 uA from vdd; its gate-drain is vbp. I_b is a copy of the mirror's input branch (iref 10 uA through the low-voltage cascoded input branch already built), made by an NMOS copy at the input device's held Vds under its own cascode (gate on the branch's cascode bias), so I_b does not follow vdd.
+- The loop drives vbn. The quarter replica (an input-device copy with its gate at vdd, a quarter tail copy at vbn, a quarter load: one diode finger and one bias finger at vbp) is compared with vbp by the same error amplifier (PMOS pair at vdd - swing, current-mirror OTA), whose output is now vbn, the gate line of every cell tail and of the output stages' and clock driver's tails. The loop sets vbn so that the replica's low level equals vbp.
+- At that point the replica's bias finger has Vsg = swing and Vsd = swing, the same bias as the reference diode fingers and as its own diode finger: each carries I_b / 2 = 21.25 uA, the replica 42.5 uA, and each cell 170 uA (4 x the replica, the tails being copies of the replica's tail at the switched cell's own Vds). So: the swing is the Vsg of the load's own PMOS at 21.25 uA a finger (it follows the PMOS corner, not the rppd corner); the diode half carries half the cell current at the low level at every corner (R5: at least 30 %); the tail current is set by I_b and the PMOS fingers' matching, wherever vdd is, because the loop regulates the replica's own current at its own Vds (the cause of item 2 above is removed: a tail's output conductance moves vbn, not the current).
+- The error amplifier: two cascodes so that its systematic offset does not follow vdd (its PMOS output device's drain held one Vsg above vbp by a PMOS cascode with its gate on vbp; the NMOS mirror output under an NMOS cascode on the branch's cascode bias). Its bias branch stays on the input branch's vbn0 (iref alone), so no state of the loop turns the amplifier off.
+- Compensation: vbn (the line's 48/1 um tail gates, about 4 pF, and the amplifier's output resistance) is the dominant pole. vbp keeps its 0.76 pF cmim to vdd (a low-impedance node now: the diode's 1/gm).
+- Unchanged: iref 10 uA from the bench, the input branch (rppd Rc, cascode Mc, M1), the cells, the line, the output stages (except their own tail, a separate change), the ports of `bias` (iref vbn vbp vdd vss); `bias_core` keeps two ports for the loop's break, now at vbn (amplifier output and the loaded vbn line).
+
+First figures (scratch .op and dcdl runs of this circuit, schematic bias, extracted line, 2026-12-23)
+.....................................................................................................
+
+- .op (bias_op): swing 0.652 V (tt), 0.707 V (ss_cold: ss, 1.08 V, -40 C, wcs), 0.581 V (ff_hot: ff, 1.32 V, 85 C, bcs), 0.583 V (ff_wcs), 0.706 V (ss_bcs). Diode share 48.6-49.1 % at all five. Cell tail Vds - Vdsat at the low level 59 mV at ss_cold and ss_bcs (R5: at least 50), 235 mV at tt. Error amplifier tail headroom 191-214 mV. Loop error (replica low level minus vbp) +5.5 to +7.4 mV, systematic. I_tail / iref from 1.08 to 1.32 V: +0.86 % at tt (was 7.7 %); the rest is I_b's cascode (0.35 % per 0.12 V).
+- dcdl (ss 1.08 V -40 C, codes 8 and 120): the line's own supply slope 0.211 / 0.219 ps/mV (was 0.73 / 1.18); the path difference a - b -0.19 / -0.24 ps/mV; at tt -40 C, code 120: -0.29 ps/mV (line -0.05, twin +0.17). Span at ss_cold -40 C: 2.98 ns.
+
+What it costs, what it risks (for the review to test)
+.....................................................
+
+- The delay per code now follows the PMOS corner and temperature through the swing (Vsg at a fixed current: 0.655 V at tt -40 C to 0.622 V at tt 85 C in a scratch .op of a close variant) instead of R C. The span at ff 85 C is the first to check (1.6 ns row; landed 1.844 ns with a 0.607 V swing, now 0.581 V).
+- Tail headroom at ss 1.08 V -40 C falls from 82 to 59 mV (the swing rises from 0.675 to 0.707 V).
+- The loop's output now drives the 4 pF vbn line: its slew at power-up (the bias start-up row, 1 us) and the line's switching kicks on vbn, now a high-impedance node inside the loop where it was a diode's 1/gm.
+- The loop's phase margin must be measured by double injection at vbn (the whole line as load) where it was at vbp.
+- Mismatch: the amplifier's offset (landed sigma 5.6 mV) now moves the replica's current (about 1/Vov per volt of offset in the diode half) rather than the swing; the cells' current and every delay move together with it.
+- Current: the swing reference branch (42.5 uA) becomes the I_b branch (42.5 uA): no change in the block's total.
+
+Review of the bias plan (Y1 to Y4)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One reviewer who had no part in the design got the specification and the plan above
+only, and tried to break it with worked cases: arithmetic, and ngspice runs of its own
+build of the plan's block (input branch, I_b copy, reference diode, quarter replica,
+OTA, nine static cells on vbn; its own sizes where the plan gave none, not the project's
+netlist). What held in its decks: diode share 49.2-49.5 % at six corner and temperature
+points; tail headroom at the crossing 54-59 mV at ss 1.08 V (-40, 27, 85 C); phase margin
+84-85 deg (loop broken at the OTA's input, not by double injection); vbn within 1 % 207 ns
+(tt) and 221 ns (ss -40 C) after a 100 ns ramp; the block's current unchanged (about
+0.10 mA); span at ff 85 C by arithmetic 1.77-1.86 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - id
+     - failing case (as found)
+     - severity
+     - fix
+     - covered by, now
+   * - Y1
+     - The plan's own figures miss the 0.15 ps/mV budget: a - b -0.19 / -0.24 ps/mV at ss
+       -40 C (codes 8 / 120), -0.29 at tt -40 C code 120; what is left sits outside the
+       line (twin +0.17, the rest -0.07).
+     - serious
+     - Not met by the plan: supply_slope stays on signoff/pending with its figure and
+       attempts (doc/attempts/supply_slope.md); the a - b slope and each part's are
+       printed at codes 8, 64, 120 at every corner and temperature.
+     - bench dcdl (supply_slope); row supply_shift (the specification's 3 LSB at tt) on
+       the loop.
+   * - Y2
+     - vbn is now a high-impedance node inside the loop: a 50 mV supply step kicks it
+       (0.3733 to 0.3763 V) through the tails' Cgd and the delay error decays with the
+       loop's 24 ns; about 17 times the DC slope at the first edge.
+     - moderate
+     - Decide with the path-level ripple bench, not with DC slopes; a cap from vbn to vss
+       or a faster loop if it fails.
+     - row supply_ripple (bench ripple, every corner) and the phase sweep of the ripple
+       square (doc/budgets.md).
+   * - Y3
+     - At ff 85 C a cascode under vbn on the OTA's NMOS output does not fit (vbn 0.30 V).
+     - minor
+     - No cascode on that device (XNA2 drains at vbn, near its diode's Vgs); the NMOS
+       cascode sits on the vbp side's mirror (XNB2C), whose drain is near 0.6 V.
+     - bench bias_op xna2_headroom_mv at every corner.
+   * - Y4
+     - The PMOS cascode's size sets the OTA's output device's Vsd and the systematic loop
+       error; the plan did not give it.
+     - minor
+     - XPOC 16/0.5 um (four fingers), so that XPO stays saturated at every corner
+       (a 2.8/0.5 um cascode left it 17-46 mV into triode at tt and ff_hot).
+     - bench bias_op xpo_headroom_mv and loop_error_mv at every corner.
+
+
 Departures from the plan
 ------------------------
 

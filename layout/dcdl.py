@@ -52,6 +52,9 @@ Y_IP, Y_IN, Y_TAIL, Y_TLR, Y_VBN, Y_VSS = 11.6, 12.6, 13.2, 14.0, 19.1, 20.3
 Y_OPM, Y_ONM = -1.2, -8.6                  # pmos top, nmos top
 OL = dict(d1=-4.2, o1=-4.8, o2=-5.4, out=-6.0, inp=-6.6, inn=-7.2, vbn=-7.8, t=-13.2)
 Y_OVSS = -14.5
+# output stage: x of its two inverters, and the stage's pitch in the output row
+XI1, XI2 = 9.9, 11.71
+OSP = 14.0
 # top region
 Y_BUS = [91.8 + 0.6 * k for k in range(7)]   # g0..g6
 Y_TVSS, Y_DN, Y_MID, Y_GIN, Y_DP, Y_TVDD = 96.7, 97.7, 100.5, 101.1, 101.6, 105.1
@@ -315,13 +318,16 @@ def out_stage():
 
     def n(k):
         return (OL[k], True)
-    for x, w, l, s, d, g in [(0.8, 2, 0.13, T, n('d1'), n('inp')), (2.61, 2, 0.13, T, n('o1'), n('inn')),
-                             (4.42, 4, 1, S, T, n('vbn')), (7.1, 0.5, 0.13, S, n('o2'), n('o1')),
-                             (8.91, 1, 0.13, S, n('out'), n('o2'))]:
-        mos(c, 'nmos', x, Y_ONM - w, w, l, 1, s, d, g, True)
-    for x, w, d, g in [(0.8, 2, 'd1', 'd1'), (2.61, 2, 'o1', 'd1'), (7.1, 1, 'o2', 'o1'), (8.91, 2, 'out', 'o2')]:
+    # tail: three 4/1 fingers, a quarter of a cell tail (12 fingers of 4/1), so its current
+    # is a quarter of a cell's at the same vbn and Vds; the inverters sit past it
+    for x, w, l, ng, s, d, g in [(0.8, 2, 0.13, 1, T, n('d1'), n('inp')), (2.61, 2, 0.13, 1, T, n('o1'), n('inn')),
+                                 (4.42, 12, 1, 3, S, T, n('vbn')), (XI1, 0.5, 0.13, 1, S, n('o2'), n('o1')),
+                                 (XI2, 1, 0.13, 1, S, n('out'), n('o2'))]:
+        mos(c, 'nmos', x, Y_ONM - w / ng, w, l, ng, s, d, g, True)
+    for x, w, d, g in [(0.8, 2, 'd1', 'd1'), (2.61, 2, 'o1', 'd1'), (XI1, 1, 'o2', 'o1'), (XI2, 2, 'out', 'o2')]:
         mos(c, 'pmos', x, Y_OPM - w, w, 0.13, 1, V, n(d), n(g), False)
-    for k, (x1, x2) in dict(d1=(0.35, 2.16), o1=(3.27, 6.65), o2=(7.76, 8.46), out=(9.57, 9.8), t=(0.95, 5.95)).items():
+    for k, (x1, x2) in dict(d1=(0.35, 2.16), o1=(3.27, XI1 - 0.45), o2=(XI1 + 0.66, XI2 - 0.45),
+                            out=(XI2 + 0.66, XI2 + 0.89), t=(0.95, 8.71)).items():
         hline(c, 'm2', x1, x2, OL[k])
     return c
 
@@ -439,7 +445,7 @@ def main():
     # output row: XOC, XOA | XOB, XOD mirrored about the slot 8/9 boundary; clock driver
     xm = 9 * SLOT
     oc = out_stage()
-    for x0, mir in [(xm - 22.5, False), (xm - 11.5, False), (xm + 11.5, True), (xm + 22.5, True)]:
+    for x0, mir in [(xm - 2 * OSP - 0.5, False), (xm - OSP - 0.5, False), (xm + OSP + 0.5, True), (xm + 2 * OSP + 0.5, True)]:
         top.insert(db.DCellInstArray(oc.cell_index(), db.DTrans(0 if not mir else 2, False, x0, 0)
                                      if not mir else db.DTrans(db.DTrans.M90, x0, 0)))
     for sgn, (xp, xn) in [(-1, (xm - 0.6, xm - 1.2)), (1, (xm + 0.6, xm + 1.2))]:
@@ -451,20 +457,20 @@ def main():
             via(top, x, y0, 2, 3)
             vline(top, 'm3', x, y0, y1)
             via(top, x, y1, 2, 3)
-            hline(top, 'm2', x, xm + sgn * 22.15, y1)
-    hline(top, 'm2', xm - 22.15, SLOT * 10 + 0.4, OL['vbn'])
+            hline(top, 'm2', x, xm + sgn * (2 * OSP + 0.15), y1)
+    hline(top, 'm2', xm - 2 * OSP - 0.15, SLOT * 10 + 0.4, OL['vbn'])
     via(top, SLOT * 10 + 0.4, OL['vbn'], 2, 3)
     vline(top, 'm3', SLOT * 10 + 0.4, OL['vbn'], Y_VBN)
     via(top, SLOT * 10 + 0.4, Y_VBN, 2, 3)
-    hline(top, 'm2', xm - 11.5 + 9.57, xm - 0.3, OL['out'])     # a
-    hline(top, 'm2', xm + 11.5 - 9.57, xm + 0.3, OL['out'])     # b
-    xcd = xm - 28.5
+    hline(top, 'm2', xm - OSP - 0.5 + XI2 + 0.66, xm - 0.3, OL['out'])     # a
+    hline(top, 'm2', xm + OSP + 0.5 - XI2 - 0.66, xm + 0.3, OL['out'])     # b
+    xcd = xm - 2 * OSP - 6.5
     clock_driver(top, xcd)
-    box(top, 'nw', xcd - 0.5, -4.0, xm + 24.5, 0)
-    hline(top, 'm2', xcd + 0.35, xm - 22.5 + 9.57, OL['out'])   # ck1
+    box(top, 'nw', xcd - 0.5, -4.0, xm + 2 * OSP + 2.5, 0)
+    hline(top, 'm2', xcd + 0.35, xm - 2 * OSP - 0.5 + XI2 + 0.66, OL['out'])   # ck1
     hline(top, 'm2', xcd + 3.27, xcd + 4.5, OL['o1'])           # clk
     hline(top, 'm1', xcd - 0.5, SLOT * 10 + 1.5, Y_OVSS, 1.0, 0)
-    tap(top, 'p', xcd - 0.25, Y_OVSS - 0.4, xm + 24.25, Y_OVSS + 0.4)
+    tap(top, 'p', xcd - 0.25, Y_OVSS - 0.4, xm + 2 * OSP + 2.25, Y_OVSS + 0.4)
     via(top, SLOT * 10 + 1.0, Y_OVSS, 1, 3)
     vline(top, 'm3', SLOT * 10 + 1.0, Y_OVSS, Y_VSS)
     via(top, SLOT * 10 + 1.0, Y_VSS, 1, 3)

@@ -7,9 +7,9 @@
 * third of a cell input), fully switched by the 0.64 V swing.
 XM1 d1 inp t vss sg13_lv_nmos w=2u l=0.13u ng=1
 XM2 o1 inn t vss sg13_lv_nmos w=2u l=0.13u ng=1
-* Tail: a quarter of a cell tail (4/1 um at vbn), about 42 uA: slews o1 at about
-* 42 uA / 8 fF, 5 V/ns.
-XMT t vbn vss vss sg13_lv_nmos w=4u l=1u ng=1
+* Tail: a quarter of a cell tail, three of its twelve 4/1 um fingers at vbn, so it carries
+* a quarter of a cell's current (about 42 uA) at every corner and vdd.
+XMT t vbn vss vss sg13_lv_nmos w=12u l=1u ng=3
 * Mirror load: diode on the inp side, so o1 goes high when inp is high.
 XP1 d1 d1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XP2 o1 d1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1

@@ -1,7 +1,8 @@
 * part_times.ctl: the delay of each part of both paths, for one edge of the bench clock,
 * in the run just made (read into a deck's .control block after its tran). Each edge is
 * taken after the one before it on its own path, so one edge is followed through:
-*   cs   the bench clock's rising zero crossing after 7 ns
+*   cs   the bench clock's rising zero crossing after pt_after (a `set` variable, s; 7 ns
+*        when the deck has not set it)
 *   trp  the reference receiver's output rp rising through vdd/2, after cs - 1.5 ns (the
 *        receiver's edge may come before its pin's zero crossing: its input coupling
 *        advances the phase)
@@ -26,7 +27,12 @@ let ta = -1
 let tsp = -1
 let ttw = -1
 let tb = -1
-meas tran cs when v(bclk)=0 rise=1 td=7n
+if $?pt_after
+  let pt_t0 = $pt_after
+else
+  let pt_t0 = 7e-9
+end
+meas tran cs when v(bclk)=0 rise=1 td=$&pt_t0
 let tq = cs - 1.5e-9
 meas tran trp when v(xdut.rp)=$&vh rise=1 td=$&tq
 meas tran tt8 when v(xdut.xdcdl.t8p)=v(xdut.xdcdl.t8n) rise=1 td=$&trp
