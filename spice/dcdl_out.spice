@@ -1,6 +1,11 @@
 * dcdl_out: CML-to-CMOS output stage (davit-delay). The line's last cell drives one for
 * the arbiter input a, the twin cell an identical one for b (R1, R7), so what the stage
-* adds to each path, and its supply slope, cancels at the arbiter.
+* adds to each path cancels at the arbiter as far as the two see the same edges: each
+* stage moves -0.19 to -0.28 ps/mV with vdd, and the two differ by at most 0.043 ps/mV at
+* codes 8, 64 and 120 at tt -40 C and ff_hot 85 C but by up to 0.106 ps/mV at ss_cold
+* -40 C, where t8 (driven by a CML stage) and the twin's output (driven by the receiver's
+* CMOS edges) differ most (bench dcdl slope_out_ab_ps_per_mv_c*, `signoff sim`,
+* 2026-12-23, extracted line).
 * out rises when inp rises above inn.
 .subckt dcdl_out inp inn out vbn vdd vss
 * Pair: 2/0.13 um, about 3 fF of gate: a light load on the cell it reads (about a

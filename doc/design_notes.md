@@ -556,3 +556,75 @@ otherwise; "scratch" means a one-off deck run while sizing, not a committed benc
   the deck's fixed times were set for the receiver before it.
 - Fix: none yet; the second pair is read with the line at code 127 (rp's load moves
   only through the first stage's Miller capacitance). On signoff/pending (rx_skew_timing).
+
+## Revision 3: the bias generator, the output stages and bench dcdl
+
+### The swing followed the rppd corner, the load's reach the PMOS corner
+- Seen: at ff, 1.32 V, 85 C with wcs passives the replica loop sat at its rail (vbp
+  1.059 V, the diode half 98.99 % of the current) and at ss, 1.08 V, -40 C with bcs
+  passives the diode half carried 12.88 % (bench bias_op in signoff/splits.toml,
+  `signoff sim`, 2026-12-23 05:30, schematic bias); the span at the ff split was 1.24 ns.
+- Cause: the swing target 17 iref R moved with the rppd corner while what a symmetric load
+  can reach at a given current moves with the PMOS corner, two spreads wider together than
+  R5's window.
+- Fix: spice/bias.spice revision 3 (doc/design_review.rst, plan and review Y1-Y4): vbp is
+  a diode of two load fingers at I_b, the loop drives vbn, the swing is the load's own Vsg;
+  the diode half carries 48.6-49.1 % at the five corners, the span at the splits 2.13 ns
+  worst (`signoff run signoff/splits.toml`, 2026-12-23 06:26, extracted line).
+
+### The line's supply term grew with the code
+- Seen: slope_line_ps_per_mv at ss_cold -40 C 0.73 at code 8 and 1.18 at code 120
+  (copies of bench dcdl at those codes, 2026-12-23 05:31, extracted line, landed bias).
+- Cause: the cells' tail current followed vdd through the tails' output conductance
+  (I_tail / iref +7.2 to +8.6 % over 1.08-1.32 V at every corner, bias_op); the swing
+  I_tail R followed it, but the delay did not stay at R C (it rose with the current).
+- Fix: the loop regulates the replica's own current at the switched cell's Vds: the same
+  copy of bench dcdl with revision 3's bias read 0.211 / 0.219 ps/mV at codes 8 / 120
+  (2026-12-23 05:44); I_tail / iref now moves 0.68-0.76 % over the range (I_b's cascode,
+  doc/attempts/supply_slope.md attempt 5).
+
+### The error amplifier's offset followed vdd
+- Seen: with vbn as the amplifier's output the loop error moved from -3.2 to -5.3 mV
+  between 1.08 and 1.2 V and I_tail / iref 2.06 % over the range (scratch .op of the
+  first revision-3 circuit, tt, 2026-12-23 05:40).
+- Cause: the OTA's PMOS output device (drain at vbn) and the NMOS device feeding its
+  PMOS mirror (drain at vdd - Vsg) had drains that moved with vdd against their diodes'.
+- Fix: a PMOS cascode on the output device (gate on vbp) and an NMOS cascode under the
+  mirror's feed (gate on the iref pin): loop error within 0.5 mV over the range.
+
+### The PMOS cascode put the output device in triode
+- Seen: xpo_headroom_mv -17 mV (tt) and -46 mV (ff_hot) with the cascode at 2.8/0.5 um
+  (bias_op, `signoff sim`, 2026-12-23 06:05).
+- Cause: XPO's Vsd is the swing less the cascode's Vsg, and a narrow cascode's Vsg ate it.
+- Fix: XPOC 16/0.5 um in four fingers (weak inversion): xpo_headroom_mv +46 to +78 mV.
+
+### A wider I_b cascode took its own headroom at ss_cold
+- Seen: XBC 64/1 um left ib_headroom_mv 3.6 mV at ss_cold (bias_op, 2026-12-23 06:07).
+- Cause: its lower Vgs raised the node under it while vbp, above it, sits at 0.365 V
+  there.
+- Fix: XBC stays 32/1 um (20 mV at ss_cold, 53 mV at ss_bcs).
+
+### A guard read the whole array's step
+- Seen: bench dcdl at tt -40 C stopped on its settling guard, 0.1007 LSB, in window 5
+  (code 127, after the step from code 0) (`signoff sim`, 2026-12-23 06:21).
+- Cause: a step of every unit at once kicks the bias nets, and the window after it had
+  not settled to 0.1 LSB; the span it feeds is a difference of 127 LSB.
+- Fix: the guard holds windows 1-3 (codes 8, 64, 120, the supply and AM-PM figures);
+  windows 4 and 5's steps are printed.
+
+### Bench dcdl near the 8-minute limit
+- Seen: the first stepped-code deck took 7.4 min at ss_cold -40 C with Sparse
+  (`signoff sim`, 2026-12-23 06:07-06:14, other runs on the machine).
+- Cause: 245 ns of the whole top with Sparse's factoring, which takes most of a run at
+  ss_cold (benches/loop.sp).
+- Fix: KLU with rshunt=1e12 as the loop benches: 2.6 min at ss_cold -40 C
+  (2026-12-23 06:15-06:18).
+
+### ngspice read an index vector's name to its first underscore
+- Seen: the first fake-deck run of lib/code_windows.ctl read the same edge twice (a - b
+  the same in both reads with a drifting edge): `$wt0[$&cw_i]` expanded as `$&cw` and
+  failed, and part_times.ctl fell back to its default start.
+- Cause: in ngspice's control language a `$&` substitution inside an index stops at the
+  underscore.
+- Fix: index vectors named without underscores (cwi, sgi, pwi); tests/test_code_windows.py
+  checks that the second read is the one taken, with a drift of either sign.

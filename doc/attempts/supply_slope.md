@@ -1,8 +1,9 @@
 # supply_slope: attempts
 
 The project's row `supply_slope` (bench dcdl, figure supply_ps_per_mv: the slope of the
-path difference a - b at code 64 over a 50 mV step inside each corner's supply range, at
--40 and 85 C; limit 0.15 ps/mV in magnitude) is not met at every corner. The dcdl bench
+path difference a - b over a 50 mV step inside each corner's supply range, at -40 and
+85 C, at code 64 until attempt 3 and the worst of codes 8, 64 and 120 since attempt 4;
+limit 0.15 ps/mV in magnitude) is not met at every corner. The dcdl bench
 prints the slope of each part (benches/lib/part_times.ctl), so each term is measured:
 the two receivers (which work at 200 and 100 mV in use and no longer cancel), the line's
 eight stages against the twin's one, and the two output stages. Figures are schematic.
@@ -46,9 +47,63 @@ eight stages against the twin's one, and the two output stages. Figures are sche
   the tail area. Not adopted: it halves the term without meeting the row, and the line
   is drawn with 48/1 tails.
 
+## Attempt 4: the bias generator's revision 3 (adopted)
+
+- Measured cause: the row read only code 64; copies of bench dcdl at codes 8 and 120 on
+  the landed circuit showed the line's own term growing with the code (ss_cold -40 C:
+  0.73 ps/mV at code 8, 1.18 at 120; a - b 0.215 / 0.45 / 0.65 at codes 8 / 64 / 120),
+  and bias_op showed the cells' tail current following vdd (I_tail / iref +7.2 to +8.6 %
+  over 1.08-1.32 V at every corner). A scratch copy of the bias with the swing from a PMOS
+  diode and the current still from the mirror turned the line's term to -1.46 ps/mV at
+  code 120 (the current's term, uncancelled): the current is the cause of the code-growing
+  part.
+- Change: spice/bias.spice revision 3 (doc/design_review.rst: plan, review Y1-Y4): the
+  replica loop drives vbn and regulates the replica's own current at the switched cell's
+  Vds; vbp is a diode of two load fingers at I_b, a cascoded copy of the mirror's input.
+- Result (bench dcdl, now at codes 8, 64, 120 behind its settling guard, `signoff sim`,
+  extracted line, schematic bias): at ss_cold -40 C (2026-12-23 06:15-06:18) the line's
+  term 0.208 / 0.222 / 0.231 ps/mV and a - b -0.168 / -0.169 / -0.093 ps/mV at codes
+  8 / 64 / 120; at tt -40 C (06:21-06:28) line -0.105 / -0.097 / -0.057, twin +0.13 to
+  +0.16, a - b -0.217 / -0.230 / -0.241; at ff_hot 85 C (scratch copy of the same bias,
+  06:07-06:13) a - b -0.061 / -0.100 / -0.131. The code-growing term is gone; the row is
+  still missed at the cold corners. What is left, by part: the twin, a stage driven by the
+  receiver's CMOS edges, whose tail node falls by about vdd / 2 at each edge and slows by
+  about C_tail / (2 I_tail) per volt (+0.13 ps/mV at tt -40 C, +0.39 at ss_cold -40 C);
+  the line's first stage is the same, and its seven CML-driven stages speed up with vdd
+  at a fixed current and swing (about -0.03 ps/mV each at tt -40 C; their output common
+  mode, vdd - swing / 2, rises with vdd and the junctions on the tap nodes lose
+  capacitance). The two paths differ by those seven stages.
+
+## Attempt 5: I_b's cascode (scratch, not adopted)
+
+- Measured cause: with revision 3, I_tail / iref still moves 0.68-0.76 % over the range
+  (bias_op at every corner, 2026-12-23 06:05-06:07); of that, I_b moves 0.53 % because
+  the node under its cascode rises 9 mV over the range (bias_op scratch figures bd_1v08 /
+  bd_1v32, tt) and the copy XBN, at M1's 0.22 V, sits near the edge of saturation.
+- Changes tried (scratch .op, bias_op at tt and ss_cold): cascode XBC at L = 2 um (I_b
+  +0.47 %), XBC 64/1 um (I_b headroom 3.6 mV at ss_cold), M1 and XBN at L = 2 um (I_tail
+  / iref +0.64 %), M1 and XBN four times wider (+1.0 %: M1's drain fell to 0.15 V).
+- Result: none meets the project's r1_tail_current row (0.5 %) and each costs headroom;
+  not adopted. A gain-boosted cascode (an amplifier holding XBN's drain at M1's) would be
+  a fourth loop to show stable; not built.
+
+## Attempt 6: the output stages at a quarter of a cell tail (adopted)
+
+- Measured cause: each output stage moved -0.4 to -0.7 ps/mV (landed circuit), its tail
+  a twelfth of a cell tail (about 14 uA, o1 slewing near 1.8 V/ns).
+- Change: spice/dcdl_out.spice's tail three 4/1 um fingers (a quarter, about 42 uA);
+  drawn (layout/dcdl.py, output row pitch 14 um), DRC and LVS clean (signoff run
+  signoff/dcdl.toml, 2026-12-23 06:27).
+- Result (bench dcdl as in attempt 4): each stage -0.19 to -0.28 ps/mV at tt -40 C and
+  ff_hot 85 C; out_a - out_b +0.043 / +0.020 / -0.009 ps/mV at codes 8 / 64 / 120 at tt
+  -40 C, +0.037 / +0.002 / -0.031 at ff_hot 85 C, but +0.070 / +0.062 / +0.106 at
+  ss_cold -40 C: there the two stages still see different edges (t8 comes from a
+  CML-driven stage, the twin's output from a CMOS-driven one), and the 0.05 ps/mV aim is
+  missed. Supply current +0.11 mA (3.553 mA at tt, bench idd, `signoff sim`, 06:22).
+
 ## Where it stands
 
 The row is on signoff/pending (supply_slope) with the figures of the last whole run
-(README's table). The receiver's redesign for amplitude-to-delay takes the receivers'
+(README's table), six recorded attempts, and the cause of what is left (attempt 4). The receiver's redesign for amplitude-to-delay takes the receivers'
 term; the line's term is what is left of R1's budget (0.06 ps/mV for the cells) at the
 cold corners.
