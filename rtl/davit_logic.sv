@@ -24,13 +24,23 @@
 //     clock-to-output skew). upd stays low after preset and during override until the first
 //     update has been made.
 //   * preset_n low (asynchronous, no clock needed): acc = 64, divider, push count, upd
-//     state and decision flop cleared.
-//   * ovr_en high: code = ovr_code at once (a mux, no clock needed); on every clk rising
-//     edge acc loads ovr_code and the divider, push count and upd state clear, so after
-//     release the first update comes on the 8th rising edge and starts from ovr_code.
+//     state and decision flop cleared, and ovr_l = 64 (the preset dominates: an override
+//     released while preset_n is still low leaves 64).
+//   * ovr_en high: code = ovr_code at once (a mux, no clock needed). The override's code is
+//     also taken without a clock edge: ovr_l follows ovr_code while ovr_en is high and holds
+//     it after the release, and `take` (set at once by ovr_en or preset_n low) says that the
+//     next rising edge of clk loads ovr_l. Until that edge the code is ovr_l; at it (and at
+//     every edge under the override) acc loads ovr_l, the divider restarts at period 1 and
+//     the push count and upd state clear. So the first update after a release comes on the 8th rising
+//     edge after it and starts from ovr_code, also when no clock edge came during the
+//     override: at power-up the clock comes through
+//     the line and may start long after vdd, and clk has no pin, so a user cannot count
+//     periods under the override (upd is low there).
+//     ovr_code must be steady while ovr_en falls (the latch closes on that edge).
 //   * With no clock nothing changes: the code holds.
 //
-// Synthesisable; no initial blocks: every state bit is set by preset_n.
+// Synthesisable on the kit's cells (rtl/synth.ys, flow/): flops with an asynchronous reset,
+// and D latches with a reset for ovr_l. No initial blocks: every state bit is set by preset_n.
 `timescale 1ns/1ps
 
 module davit_logic (
@@ -52,6 +62,26 @@ module davit_logic (
   logic [2:0] push_cnt;  // successive updates pushing against a rail, before this one
   logic       updated;   // an update has been made since preset or override
   logic       upd_q;
+  logic [6:0] ovr_l;     // the code the next edge loads while take: ovr_code, latched, or 64
+  logic       edge_seen; // a rising edge of clk has come since ovr_en or preset was released
+  logic       take;      // the next rising edge loads ovr_l
+
+  // The override taken without a clock edge. ovr_l is a latch, 64 while preset_n is low (the
+  // preset dominates), transparent to ovr_code while ovr_en is high, holding after; edge_seen
+  // clears while either is asserted and sets at the first rising edge after both have gone.
+  // No latch has a constant input: a latch with a constant D and a reset is merged by
+  // synthesis into one whose D is the reset pin, which races the closing enable.
+  always_latch
+    if (!preset_n)   ovr_l = CODE_PRESET;
+    else if (ovr_en) ovr_l = ovr_code;
+
+  logic edge_clr;
+  assign edge_clr = ovr_en | !preset_n;
+  always_ff @(posedge clk or posedge edge_clr)
+    if (edge_clr) edge_seen <= 1'b0;
+    else          edge_seen <= 1'b1;
+
+  assign take = !edge_seen;
 
   // Decision flop: falling edge, half a period after the arbiter's rising-edge decision.
   always_ff @(negedge clk or negedge preset_n)
@@ -72,9 +102,11 @@ module davit_logic (
       push_cnt <= 3'd0;
       updated  <= 1'b0;
       upd_q    <= 1'b0;
-    end else if (ovr_en) begin
-      acc      <= ovr_code;
-      div      <= 3'd0;
+    end else if (take) begin
+      // under the override, or the first edge after it: a new block from ovr_l, with this
+      // edge as its first (the divider at 1, as after the first edge that follows a preset)
+      acc      <= ovr_l;
+      div      <= 3'd1;
       push_cnt <= 3'd0;
       updated  <= 1'b0;
       upd_q    <= 1'b0;
@@ -96,7 +128,7 @@ module davit_logic (
       end
     end
 
-  assign code = ovr_en ? ovr_code : acc;
+  assign code = ovr_en ? ovr_code : (take ? ovr_l : acc);
   assign upd  = upd_q;
 
 endmodule

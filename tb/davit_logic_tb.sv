@@ -9,7 +9,12 @@
 //     update in a row that would leave the range (a push against a rail) loads 64 instead;
 //   - upd is high from the 4th to the 6th rising edge after an update;
 //   - preset_n low: 64, count and history cleared at once; ovr_en high: code = ovr_code at
-//     once, and each rising edge loads ovr_code and clears the block count and history.
+//     once;
+//   - the override is taken without a clock edge: after its release the code is the last
+//     ovr_code (64 if preset_n was low then) until the first rising edge, and that edge (and
+//     every edge under the override or the preset) loads that code and starts a new block, of
+//     which it is the first edge: the first update after a release is the 8th rising edge
+//     after it, from ovr_code, whether or not a clock edge came during the override.
 // Every half period (1.5 ns after each clk edge) and after each asynchronous input change,
 // code and upd are compared with the model; directed sequences also check absolute values
 // typed in from the law. The bench ends after a fixed stimulus (no time limit) and prints
@@ -43,12 +48,24 @@ module davit_logic_tb;
   integer m_pushes = 0;     // updates in a row that pushed against a rail
   integer m_since = -1;     // rising edges since the last update, -1 for none
   integer n_rise = 0;       // rising edges seen (for the directed sequences)
+  integer m_held = 64;      // the code an override or preset leaves for the next edge
+  logic   m_take = 1'b0;    // that next edge loads m_held (no edge since the release)
 
   task automatic model_preset;
     m_acc = 64; m_edges = 0; m_dec = 0; m_pushes = 0; m_since = -1;
+    m_held = 64; m_take = 1'b1;
   endtask
 
   always @(negedge preset_n) model_preset;
+
+  // While preset_n is low the held code is 64; while ovr_en is high (preset_n high) it
+  // follows ovr_code; either one marks the next edge as loading it.
+  always @(preset_n or ovr_en or ovr_code)
+    if (preset_n === 1'b0) begin
+      m_held = 64; m_take = 1'b1;
+    end else if (ovr_en === 1'b1) begin
+      m_held = ovr_code; m_take = 1'b1;
+    end
 
   always @(negedge clk)
     if (preset_n === 1'b1) m_dec = late;
@@ -57,8 +74,9 @@ module davit_logic_tb;
     n_rise = n_rise + 1;
     if (preset_n !== 1'b1) begin
       model_preset;
-    end else if (ovr_en) begin
-      m_acc = ovr_code; m_edges = 0; m_pushes = 0; m_since = -1;
+    end else if (m_take) begin
+      m_acc = m_held; m_edges = 1; m_pushes = 0; m_since = -1;
+      if (ovr_en !== 1'b1) m_take = 1'b0;
     end else if (m_edges == 7) begin
       integer want;
       want = m_acc + 1 - 2 * m_dec;
@@ -81,7 +99,7 @@ module davit_logic_tb;
   end
 
   function automatic integer model_code;
-    model_code = ovr_en ? ovr_code : m_acc;
+    model_code = ovr_en ? ovr_code : (m_take ? m_held : m_acc);
   endfunction
 
   function automatic logic model_upd;
@@ -202,16 +220,90 @@ module davit_logic_tb;
     #0.1 compare("override release");
   endtask
 
+  // Stop the clock (after a falling edge if stop_high is 0, after a rising one if 1), hold the
+  // override at value for hold_ns with no clock edge, release it, move ovr_code, restart the
+  // clock: the code must be value from the release to the first update, which steps from it
+  // by late_v (held at a rail by a push). X5: at power-up the clock may start long after the
+  // override is released, and a user cannot count clock periods under it.
+  task automatic release_before_edge(input integer value, input logic stop_high,
+                                     input logic late_v, input real hold_ns);
+    integer want;
+    if (stop_high) @(posedge clk); else @(negedge clk);
+    #0.5 clk_run = 1'b0;
+    #1.3 ovr_en = 1'b1; ovr_code = value;
+    #0.1 compare("override, clock stopped"); expect_code(value, "override, clock stopped");
+    #(hold_ns) ovr_en = 1'b0;
+    #0.1 compare("release before the first edge");
+    expect_code(value, "release before the first edge holds ovr_code");
+    #1.0 ovr_code = ~value;
+    #0.1 compare("ovr_code moved after the release");
+    expect_code(value, "ovr_code moved after the release is not taken");
+    #2.0 clk_run = 1'b1;
+    want = value + 1 - 2 * late_v;
+    if (want < 0) want = 0;
+    if (want > 127) want = 127;
+    updates(1, late_v);
+    expect_code(want, "first update after a release with no edge starts from ovr_code");
+  endtask
+
   // ---- the sequences ----
   integer start, k, v;
   initial begin
-    // Power up unknown, preset from an explicit falling edge, clock on during preset.
+    // Power up unknown, preset from an explicit falling edge, clock not yet running (it
+    // comes through the line): a 10 ns override at 127 released before the first clock
+    // edge. The code stays 127, ovr_code moving after the release is not taken, and the
+    // first update (the 8th rising edge once the clock runs) steps down from 127.
     preset_n = 1'bx; late = 1'bx; ovr_code = 7'bx;
     #1 preset_n = 1'b0;
     #0.1 compare("preset at once"); expect_code(64, "preset at once");
+    late = 1'b1; ovr_code = 7'd0;
+    #2 preset_n = 1'b1;
+    #0.1 compare("preset release, no clock"); expect_code(64, "preset release, no clock");
+    #2 ovr_en = 1'b1; ovr_code = 7'd127;
+    #0.1 compare("override at power-up"); expect_code(127, "override at power-up");
+    #10 ovr_en = 1'b0;
+    #0.1 compare("release at power-up"); expect_code(127, "release at power-up holds 127");
+    #1 ovr_code = 7'd3;
+    #0.1 expect_code(127, "ovr_code moved after the release at power-up");
+    #5 clk_run = 1'b1;
+    repeat (7) after_rise;
+    expect_code(127, "seven edges after the release at power-up");
+    updates(1, 1'b1); expect_code(126, "first update at power-up steps down from 127");
+    updates(1, 1'b1); expect_code(125, "second update at power-up");
+    // The same at 120 with the clock stopped high, stepping up.
+    release_before_edge(120, 1'b1, 1'b0, 10.0);
+    // The preset dominates: an override released while preset_n is low leaves 64; a preset
+    // after a release with no edge since takes the override back; a preset released while
+    // the override holds leaves the override's code for the release.
+    @(negedge clk); #0.5 clk_run = 1'b0;
+    #1.3 preset_n = 1'b0;
+    #1 ovr_en = 1'b1; ovr_code = 7'd120;
+    #0.1 compare("override under preset"); expect_code(120, "override under preset");
+    #5 ovr_en = 1'b0;
+    #0.1 compare("release under preset"); expect_code(64, "release under preset gives 64");
+    #2 preset_n = 1'b1;
+    #0.1 compare("preset release after the override"); expect_code(64, "preset release after the override");
+    #2 ovr_en = 1'b1; ovr_code = 7'd100;
+    #5 ovr_en = 1'b0;
+    #0.1 expect_code(100, "release, no edge");
+    #2 preset_n = 1'b0;
+    #0.1 compare("preset after a release, no edge"); expect_code(64, "preset after a release, no edge");
+    #2 preset_n = 1'b1;
+    #2 ovr_en = 1'b1; ovr_code = 7'd20;
+    #2 preset_n = 1'b0;
+    #2 preset_n = 1'b1;
+    #0.1 compare("preset released under the override");
+    #2 ovr_en = 1'b0;
+    #0.1 compare("release after the preset"); expect_code(20, "preset released under the override, then the release");
+    #2 clk_run = 1'b1;
+    updates(1, 1'b0); expect_code(21, "first update from the override after a preset under it");
+
+    // A preset with the clock on during it, as before the other sequences.
+    away_from_edges;
+    preset_n = 1'b0;
+    #0.1 compare("preset, clock running"); expect_code(64, "preset, clock running");
     late = 1'b0; ovr_code = 7'd0;
-    clk_run = 1'b1;
-    #20.3 preset_n = 1'b1;
+    #20.3 away_from_edges; preset_n = 1'b1;
     #0.1 compare("preset release");
 
     // Both signs: late = 0 raises one a block, late = 1 lowers.
@@ -280,6 +372,20 @@ module davit_logic_tb;
       away_from_edges;
       preset_n = 1'b1;
       #0.1 compare("preset release");
+    end
+
+    // Releases with no clock edge during the override, in operation, at both rails and at
+    // codes whose every bit moves; the clock stopped low and high, overrides of 0.3-10 ns.
+    release_before_edge(127, 1'b0, 1'b0, 10.0);   // push at the top rail: held
+    release_before_edge(0, 1'b1, 1'b1, 0.3);      // push at the bottom rail: held
+    release_before_edge(0, 1'b0, 1'b0, 3.0);
+    release_before_edge(127, 1'b1, 1'b1, 3.0);
+    release_before_edge(63, 1'b0, 1'b0, 1.0);
+    release_before_edge(64, 1'b1, 1'b1, 1.0);
+    for (k = 0; k < 12; k++) begin
+      random_blocks(1 + k % 3, 50);
+      v = $random(seed);
+      release_before_edge(v & 127, k % 2, ($random(seed) & 1), 0.3 + (k % 4) * 2.5);
     end
 
     // No clock: the code holds whatever late, ovr_code and time do (stopped low and high).

@@ -1,9 +1,11 @@
 """davit_logic's two SPICE views in ngspice, and the Python that makes and reads them.
 
-The decks tests/cases/logic_{up,down,override}.sp apply a 160 MHz clock and a preset to one
-view, copied into a scratch folder as davit_logic_view.spice (the cosim view with $ROOT
+The decks tests/cases/logic_{up,down,override,release}.sp apply a 160 MHz clock and a preset
+to one view, copied into a scratch folder as davit_logic_view.spice (the cosim view with $ROOT
 filled in), beside the kit's .spiceinit, with PDK=ihp-sg13g2. Both views must count up from
-64 by one per 8 clocks with late = 0, down with late = 1, and follow the override at once.
+64 by one per 8 clocks with late = 0, down with late = 1, follow the override at once, and
+start from the override's code when it was released before the clock's first edge
+(logic_release.sp; tests/test_logic_vl.py runs it on the Verilator view too).
 Needs `make logic` first; a missing ngspice or view fails, it does not skip.
 """
 import json
@@ -27,7 +29,7 @@ import cells_netlist  # noqa: E402
 import cosim_wrapper  # noqa: E402
 
 VIEWS = {"cosim": BUILD / "davit_logic_cosim.spice", "cells": BUILD / "davit_logic_cells.spice"}
-DECKS = ("up", "down", "override")
+DECKS = ("up", "down", "override", "release")
 THRESHOLD = 0.6          # V: half of 1.2 V
 UNSURE = (0.2, 1.0)      # V: a bit read in this band is neither 0 nor 1
 HANG_GUARD_S = 900       # only against a hung ngspice; the decks end by their own tran length
@@ -153,12 +155,17 @@ EXPECT = {
     "up": [(10, 64), (47.75, 64), (50.25, 65), (97.75, 65), (100.25, 66)],
     "down": [(10, 64), (47.75, 64), (50.25, 63), (97.75, 63), (100.25, 62)],
     "override": [(7.5, 64), (8.5, 33), (13.5, 33), (15.0, 33), (60.25, 33), (62.75, 34)],
+    # logic_release.sp: no clock edge until 25 ns; the override (120) is released at 14 ns,
+    # ovr_code moves to 5 at 16 ns; edge 7 of the clock (68.75 ns) is the first update.
+    "release": [(3.0, 64), (10.0, 120), (15.0, 120), (20.0, 120), (40.0, 120), (68.5, 120),
+                (71.0, 121)],
 }
 # upd: high after edges 11 and 12 (4 and 5 periods after the update at edge 7).
 EXPECT_UPD = {
     "up": [(72.75, 0), (80.0, 1), (87.25, 0)],
     "down": [(72.75, 0), (80.0, 1), (87.25, 0)],
     "override": [(10.0, 0), (40.0, 0)],
+    "release": [(15.0, 0), (60.0, 0), (71.0, 0)],
 }
 
 
