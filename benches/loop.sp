@@ -2,14 +2,17 @@ loop: the whole DLL from preset against a sensor 6 LSB past code 64
 * Calibration in the same deck and mismatch sample (lib/calibrate_code.ctl): the override
 * holds code 70 for one short run, and the sensor delay is set so that b's edge comes
 * with a's there: the sensor calls for code 70, 6 steps of the line's own past preset.
-* Preset (code 64), release, 8 updates; the code is read at each rising edge of upd
+* Preset (code 64), release, 10 updates; the code is read at each rising edge of upd
 * (four clocks after each update, while the code is still).
 * Figures: settle_updates (the first update from which the code stays within 1 LSB of
-* 70 up to the last; 99 when the last update is outside), lock_error_lsb (|mean of
-* updates 5-8 - 70|: two periods of the two-code cycle, from update 6 on the code must be
-* at 70 or next to it), lock_code (these three from lib/settle_lock.ctl), and from the
-* calibration the 20-80 % rise times at the arbiter inputs (R7). 8 updates, not more:
-* the run is among the longest of the project (CPU, doc/budgets.md).
+* 70 up to the last; 99 when the last update is outside), lock_code (the mean of the four
+* updates from the turn, the last update of the walk from 64, wherever that lock is: a loop
+* that locks five codes high reads five codes high), lock_error_lsb (|lock_code - 70|), these
+* three from lib/settle_lock.ctl, which prints no figure and exits 1 when the code has not
+* turned with four updates to spare or spans more than two codes from the turn on; and from
+* the calibration the 20-80 % rise times at the arbiter inputs (R7). 10 updates: the walk of
+* six codes turns at update 6 or 7, and four more follow; the run is among the longest of
+* the project (CPU, doc/budgets.md).
 * Solver: KLU in place of Sparse 1.3, the same tolerances and step control: at ss_cold
 * Sparse's factoring took most of the run (389 s against 201 s with KLU on a copy of the
 * ss_cold run, same codes, sensor delay and figures: settle 5, lock 69.5; 2026-12-23
@@ -41,11 +44,12 @@ alterparam tsense=$tsense1
 alterparam ovr=0
 alterparam tpre=5n
 reset
-tran $tstep 440n
-set nupd = 8
+tran $tstep 540n
+set nupd = 10
 set tfrom = 5e-9
+set start = 64
 .include lib/read_codes.ctl
-if nread < 8
+if nread < $nupd
   echo "ERROR: only $&nread updates read"
   quit 1
 end

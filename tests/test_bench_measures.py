@@ -4,8 +4,9 @@ benches/lib/settle_lock.ctl (settle_updates, lock_code, lock_error_lsb).
 
 The decks in tests/cases/ include the files from benches/lib. The read_codes decks drive
 upd and code0..code6 from PWL sources (tests/cases/codes_seq8.inc); settle_lock_seq.sp
-takes the code sequence, nread and target from ngspice -D. A short, missing or garbled
-input must stop the run with no figure printed. ngspice must be installed: the tests
+takes the code sequence, nread, nupd, start and target from ngspice -D. A short, missing or
+garbled input, and a run that has not settled into one dither with four updates to average,
+must stop the run with no figure printed. ngspice must be installed: the tests
 fail, not skip, without it.
 """
 import math
@@ -126,39 +127,45 @@ def test_read_codes_missing_update(tmp_path):
 
 
 # ---- settle_lock.ctl ----
-# (codes 1-8, target, settle_updates, lock_code, lock_error_lsb). settle: the update after
-# the last one more than 1 from target; 99 when update 8 is. lock: mean of updates 5-8.
+# (start, codes 1-10, target, settle_updates, lock_code, lock_error_lsb). settle: the update
+# after the last one more than 1 from target; 99 when update 10 is. lock: the mean of the four
+# updates from the turn, the last update of the walk from start (the first whose next step
+# does not continue the first step). Every answer below is worked by hand from the rule.
 SETTLE_CASES = {
-    # The loop at tt: |code - 70| = 5 4 3 2 1 0 1 0, last outside 4 -> 5;
-    # (69+70+69+70)/4 = 69.5, error 0.5.
-    "tt from below": ("65 66 67 68 69 70 69 70", 70, 5, 69.5, 0.5),
-    # The same from above: |d| = 5 4 3 2 1 0 1 0 -> 5; (71+70+71+70)/4 = 70.5, error 0.5.
-    "tt from above": ("75 74 73 72 71 70 71 70", 70, 5, 70.5, 0.5),
-    # Out again at update 6 (72, above): |d| = 5 4 3 2 1 2 1 0 -> 7;
-    # (69+72+69+70)/4 = 70, error 0: the lock error alone would not see it.
-    "late, above": ("65 66 67 68 69 72 69 70", 70, 7, 70.0, 0.0),
-    # Out again at update 6 (68, below): |d| = 5 4 3 2 1 2 1 0 -> 7; (69+68+71+70)/4 = 69.5.
-    "late, below": ("65 66 67 68 69 68 71 70", 70, 7, 69.5, 0.5),
-    # Within 1 from the first update: settle 1; (71+70+71+71)/4 = 70.75.
-    "in from the first": ("71 70 71 70 71 70 71 71", 70, 1, 70.75, 0.75),
-    # Only update 8 outside (72): the search gives 9, the rule 99; (70+70+70+72)/4 = 70.5.
-    "out at the last only": ("70 70 70 70 70 70 70 72", 70, 99, 70.5, 0.5),
-    # Still climbing: |72-70| = 2 at update 8 -> 99; (69+70+71+72)/4 = 70.5.
-    "still climbing": ("65 66 67 68 69 70 71 72", 70, 99, 70.5, 0.5),
-    # Far below and far above by the same amount: (64+65+66+67)/4 = 65.5 and
-    # (76+75+74+73)/4 = 74.5, error 4.5 both; |d| at update 8 = 3 -> 99.
-    "far below": ("60 61 62 63 64 65 66 67", 70, 99, 65.5, 4.5),
-    "far above": ("80 79 78 77 76 75 74 73", 70, 99, 74.5, 4.5),
-    # Another target: |code - 64| = 4 3 2 1 0 1 0 1, last outside 3 -> 4;
-    # (64+65+64+65)/4 = 64.5, error 0.5.
-    "target 64": ("60 61 62 63 64 65 64 65", 64, 4, 64.5, 0.5),
+    # The loop at tt: |code - 70| = 5 4 3 2 1 0 1 0 1 0, last outside 4 -> 5; steps +1 to
+    # update 6 (70), then -1: turn 6; (70+69+70+69)/4 = 69.5, error 0.5.
+    "tt from below": (64, "65 66 67 68 69 70 69 70 69 70", 70, 5, 69.5, 0.5),
+    # The same from above: turn 6 (70); (70+71+70+71)/4 = 70.5, error 0.5.
+    "tt from above": (76, "75 74 73 72 71 70 71 70 71 70", 70, 5, 70.5, 0.5),
+    # Started inside the dither: the first step (+1) is not continued: turn 1; settle 1;
+    # (71+70+71+70)/4 = 70.5.
+    "in from the first": (70, "71 70 71 70 71 70 71 70 71 70", 70, 1, 70.5, 0.5),
+    # A hold (first step 0, as at a rail) makes update 1 the turn; only update 10 is
+    # outside (72): the search gives 11, the rule 99; (70+70+70+70)/4 = 70.
+    "out at the last only": (70, "70 70 70 70 70 70 70 70 70 72", 70, 99, 70.0, 0.0),
+    # Three codes about a tie at 70: turn 7 (71); (71+70+69+70)/4 = 70, span 2 (taken);
+    # |d| = 5 4 3 2 1 0 1 0 1 0 -> 5.
+    "three-code dither": (64, "65 66 67 68 69 70 71 70 69 70", 70, 5, 70.0, 0.0),
+    # Locked five codes low and five high, from below and from above: turn 6 both;
+    # (65+64+65+64)/4 = 64.5 and (75+76+75+76)/4 = 75.5, error 5.5 both; update 10 at 65 /
+    # 75, 5 from 70 -> settle 99.
+    "far below": (59, "60 61 62 63 64 65 64 65 64 65", 70, 99, 64.5, 5.5),
+    "far above": (81, "80 79 78 77 76 75 76 75 76 75", 70, 99, 75.5, 5.5),
+    # Another target: |code - 64| = 3 2 1 0 1 0 1 0 1 0, last outside 2 -> 3; turn 5 (65);
+    # (65+64+65+64)/4 = 64.5, error 0.5.
+    "target 64": (60, "61 62 63 64 65 64 65 64 65 64", 64, 3, 64.5, 0.5),
 }
+
+
+def settle_run(tmp_path, start, seq, target, nupd=10, nread=None):
+    return run_ngspice("settle_lock_seq.sp", tmp_path, seq=seq, nread=nread or nupd, nupd=nupd,
+                       start=start, target=target)
 
 
 @pytest.mark.parametrize("case", SETTLE_CASES)
 def test_settle_lock_known_answers(tmp_path, case):
-    seq, target, settle, lock, err = SETTLE_CASES[case]
-    r = run_ngspice("settle_lock_seq.sp", tmp_path, seq=seq, nread=8, target=target)
+    start, seq, target, settle, lock, err = SETTLE_CASES[case]
+    r = settle_run(tmp_path, start, seq, target)
     assert r.returncode == 0, r.stdout + r.stderr
     assert "Error" not in r.stderr and "Warning" not in r.stderr, r.stderr
     assert settle_output(r.stdout) == {"target": target, "settle_updates": settle,
@@ -168,41 +175,90 @@ def test_settle_lock_known_answers(tmp_path, case):
 def test_settle_lock_error_sign_does_not_matter(tmp_path):
     figs = []
     for case in ("tt from below", "tt from above", "far below", "far above"):
-        seq, target, *_ = SETTLE_CASES[case]
-        r = run_ngspice("settle_lock_seq.sp", tmp_path, seq=seq, nread=8, target=target)
-        figs.append(settle_output(r.stdout))
+        start, seq, target, *_ = SETTLE_CASES[case]
+        figs.append(settle_output(settle_run(tmp_path, start, seq, target).stdout))
     assert figs[0]["lock_code"] < 70 < figs[1]["lock_code"]
     assert figs[0]["lock_error_lsb"] == figs[1]["lock_error_lsb"] == 0.5
     assert figs[2]["lock_code"] < 70 < figs[3]["lock_code"]
-    assert figs[2]["lock_error_lsb"] == figs[3]["lock_error_lsb"] == 4.5
+    assert figs[2]["lock_error_lsb"] == figs[3]["lock_error_lsb"] == 5.5
+
+
+# A loop that locks five codes high (75.5 for 70) walks from the preset (64) for 11 updates
+# before it turns. Taken as the mean of updates 5-8, as this part did before, it read
+# (69+70+71+72)/4 = 70.5, error 0.5: lock_typical and lock_corners passed it. A run long
+# enough to see the turn (16 updates) reads the lock; the bench's 10 updates refuse it.
+FIVE_HIGH = "65 66 67 68 69 70 71 72 73 74 75 76 75 76 75 76"
+
+
+def test_settle_lock_five_codes_high_fails_the_row(tmp_path):
+    r = settle_run(tmp_path, 64, FIVE_HIGH, 70, nupd=16)
+    assert r.returncode == 0, r.stdout + r.stderr
+    got = settle_output(r.stdout)
+    # turn 12 (76): (76+75+76+75)/4 = 75.5; |d| at update 16 = 6 -> settle 99
+    assert got == {"target": 70, "settle_updates": 99, "lock_code": 75.5, "lock_error_lsb": 5.5}
+    assert got["lock_error_lsb"] > 1
+
+
+# Runs that have not settled into one dither with four updates to average: no figure.
+UNSETTLED = {
+    # The five-high loop in the bench's 10 updates: still walking (old part: 70.5, 0.5).
+    "five high, still walking": (64, FIVE_HIGH.rsplit(" ", 6)[0], 70, 10),
+    # Still climbing past the target (old part: lock 70.5, error 0.5).
+    "still climbing": (64, "65 66 67 68 69 70 71 72 73 74", 70, 10),
+    # Turns at update 8: three updates left.
+    "turns too late": (64, "65 66 67 68 69 70 71 72 71 72", 70, 10),
+    # A late excursion of two (72) among the four averaged: span 3 (old part: settle 7, lock
+    # 70, error 0: the lock error did not see it).
+    "late, above": (64, "65 66 67 68 69 70 72 69 70 69", 70, 10),
+    # The same below (68 after the turn at 70): span 2 in the four, but the code goes on to
+    # 71 afterwards: codes from the turn span 3.
+    "late, below": (64, "65 66 67 68 69 70 68 69 70 71", 70, 10),
+    # A turn in the middle of a walk: the four (67 66 67 68) span 2, the codes after run on
+    # to 72.
+    "turn, then walks on": (64, "65 66 67 66 67 68 69 70 71 72", 70, 10),
+}
+
+
+@pytest.mark.parametrize("case", UNSETTLED)
+def test_settle_lock_unsettled_run_fails(tmp_path, case):
+    start, seq, target, nupd = UNSETTLED[case]
+    assert len(seq.split()) == nupd
+    r = settle_run(tmp_path, start, seq, target, nupd=nupd)
+    assert r.returncode != 0, r.stdout
+    assert settle_output(r.stdout) == {}, r.stdout
+    assert "ERROR: settle/lock:" in r.stdout, r.stdout
 
 
 # Inputs that must stop the run before any figure (-D values; None: not given).
+GOOD = "65 66 67 68 69 70 69 70 69 70"
 BAD_INPUTS = {
-    "seven codes": ("65 66 67 68 69 70 69", 7, 70),
-    # codes[8] past the end would read codes[7] with only a warning.
-    "seven codes, nread 8": ("65 66 67 68 69 70 69", 8, 70),
-    # As read_codes.ctl leaves a read that stopped at update 5: slots 6-8 hold 6 7 8.
-    "read stopped at 5": ("65 66 67 68 69 6 7 8", 5, 70),
-    "not numbers": ("65 66 x 68 69 70 69 70", 8, 70),
-    "not a whole code": ("65 66 67 68 69 70 69.5 70", 8, 70),
-    "above 127": ("65 66 67 68 69 70 69 128", 8, 70),
-    "negative": ("-1 66 67 68 69 70 69 70", 8, 70),
-    "no codes": ("", 8, 70),
-    "no nread": ("65 66 67 68 69 70 69 70", None, 70),
-    "no target": ("65 66 67 68 69 70 69 70", 8, None),
-    "target not a number": ("65 66 67 68 69 70 69 70", 8, "seventy"),
+    "nine codes": ("65 66 67 68 69 70 69 70 69", 9, 10, 64, 70),
+    # codes[10] past the end would read codes[9] with only a warning.
+    "nine codes, nread 10": ("65 66 67 68 69 70 69 70 69", 10, 10, 64, 70),
+    # As read_codes.ctl leaves a read that stopped at update 5: slots 6-10 hold 6 7 8 9 10.
+    "read stopped at 5": ("65 66 67 68 69 6 7 8 9 10", 5, 10, 64, 70),
+    "not numbers": ("65 66 x 68 69 70 69 70 69 70", 10, 10, 64, 70),
+    "not a whole code": ("65 66 67 68 69 70 69.5 70 69 70", 10, 10, 64, 70),
+    "above 127": ("65 66 67 68 69 70 69 70 69 128", 10, 10, 64, 70),
+    "negative": ("-1 66 67 68 69 70 69 70 69 70", 10, 10, 64, 70),
+    "no codes": ("", 10, 10, 64, 70),
+    "no nread": (GOOD, None, 10, 64, 70),
+    "no nupd": (GOOD, 10, None, 64, 70),
+    "too few updates for a lock": ("65 66 67 68", 4, 4, 64, 70),
+    "no start": (GOOD, 10, 10, None, 70),
+    "start not a number": (GOOD, 10, 10, "preset", 70),
+    "no target": (GOOD, 10, 10, 64, None),
+    "target not a number": (GOOD, 10, 10, 64, "seventy"),
 }
 
 
 @pytest.mark.parametrize("case", BAD_INPUTS)
 def test_settle_lock_bad_input_fails(tmp_path, case):
-    seq, nread, target = BAD_INPUTS[case]
+    seq, nread, nupd, start, target = BAD_INPUTS[case]
     defines = {"seq": seq}
-    if nread is not None:
-        defines["nread"] = nread
-    if target is not None:
-        defines["target"] = target
+    for name, value in (("nread", nread), ("nupd", nupd), ("start", start), ("target", target)):
+        if value is not None:
+            defines[name] = value
     r = run_ngspice("settle_lock_seq.sp", tmp_path, **defines)
     assert r.returncode != 0, r.stdout
     assert settle_output(r.stdout) == {}, r.stdout
