@@ -12,9 +12,12 @@ with known answers (tests/cases/):
   (stick_seq.sp);
 - benches/lib/update_current.ctl: idd's supply_ma (update_current_fake.sp);
 - benches/lib/bias_settle.ctl and rx_toggle.ctl: startup's bias_ns and rx_ns
-  (startup_fake.sp).
-A missing edge, a short or garbled sequence, a dead receiver and a result that cannot
-be must stop the run with an ERROR line and no figure. ngspice must be installed: the
+  (startup_fake.sp), with the bias's end values held to the operating point and each
+  receiver toggling to the end of the run; and benches/startup.sp itself: both receivers at
+  100 mV peak, the operating point taken before the ramp.
+A missing edge, a short or garbled sequence, a dead receiver, a receiver that stops, a bias
+that never starts and a result that cannot be must stop the run with an ERROR line and no
+figure. ngspice must be installed: the
 tests fail, not skip, without it.
 """
 import importlib.util
@@ -334,3 +337,64 @@ def test_rx_toggle_later_of_the_two_either_order(tmp_path, defines, want_ns):
 def test_startup_dead_or_unsettled_fails(tmp_path, defines, part, names):
     r = run_ngspice("startup_fake.sp", tmp_path, **defines)
     assert failed(r, part, *names), r.stdout
+
+
+# A receiver that toggles and then stops, and a bias that never starts: both read as
+# settled before (rx_ns 45.15 and bias_ns 0 on these decks), now no figure.
+@pytest.mark.parametrize("defines", [
+    {"sstop": "82.65n"},   # sp toggles for 12 periods (13 rises), then holds low
+    {"sstop": "200n"},     # sp stops in the middle of the run
+    {"rstop": "351n"},     # rp stops 49 ns before the end
+])
+def test_rx_toggle_receiver_that_stops_fails(tmp_path, defines):
+    r = run_ngspice("startup_fake.sp", tmp_path, **defines)
+    assert failed(r, "rx_toggle", "rx_ns"), r.stdout
+    assert "stops toggling" in r.stdout, r.stdout
+
+
+def test_rx_toggle_receiver_toggling_to_the_end_passes(tmp_path):
+    # rp held low only in the last 3 ns (under one period before the end): still toggling
+    r = run_ngspice("startup_fake.sp", tmp_path, rstop="397n")
+    assert figure(r.stdout, "rx_ns") == pytest.approx(23 * 6.25 + 1.4 - 100, abs=0.005), r.stdout
+
+
+@pytest.mark.parametrize("defines", [
+    {"kn": 0},                 # vbn never starts: flat at 0 V (bias_ns read 0)
+    {"kp": 0},                 # vbp never starts
+    {"kn": 0, "kp": 0},
+    {"vbn_ref": 0.42},         # vbn settles 4.8 % from its operating point
+    {"vbp_ref": 0.78},         # vbp 2.6 % from it
+    {"noref": 1},              # no operating point to compare with
+    {"vbn_ref": 0.05},         # an operating point whose bias does not run
+])
+def test_bias_settle_dead_or_off_its_operating_point_fails(tmp_path, defines):
+    r = run_ngspice("startup_fake.sp", tmp_path, **defines)
+    assert failed(r, "bias_settle", "bias_ns", "rx_ns"), r.stdout
+
+
+@pytest.mark.parametrize("defines", [{"vbn_ref": 0.404}, {"vbp_ref": 0.81}])
+def test_bias_settle_within_its_tolerance_passes(tmp_path, defines):
+    # 1 % and 1.2 % from the operating point, inside the 2 % tolerance
+    r = run_ngspice("startup_fake.sp", tmp_path, **defines)
+    assert figure(r.stdout, "bias_ns") == pytest.approx(50 - 0.001, abs=0.002), r.stdout
+
+
+def test_startup_deck_both_receivers_at_100mv_and_its_reference():
+    # The row is the specification's least amplitude, 100 mV peak, at both receivers
+    # (lib/bench_sources.inc: refpad = 1 and sensepad = 1 put the 6 dB pads in), and the bias
+    # is held to an .op taken before the ramp, through the parts tested above.
+    text = (ROOT / "benches" / "startup.sp").read_text()
+    params = {}
+    for line in text.splitlines():
+        if line.startswith(".param"):
+            params.update(re.findall(r"(\w+)=(\S+)", line))
+    assert params.get("refpad") == "1" and params.get("sensepad") == "1", params
+    assert "vpk" not in params, params          # the source amplitude stays the shared one
+    inc = (ROOT / "benches" / "lib" / "bench_sources.inc").read_text()
+    assert re.search(r"^\.param .*\bvpk=0\.1\b", inc, re.M), "bench_sources.inc's vpk"
+    control = text[text.index(".control"):text.index(".endc")]
+    lines = [ln.strip() for ln in control.splitlines()]
+    assert lines.index("op") < lines.index("tran 20p 400n uic")
+    assert "set vbn_ref = \"$&vbn_op\"" in lines and "set vbp_ref = \"$&vbp_op\"" in lines
+    assert lines.index(".include lib/bias_settle.ctl") > lines.index("tran 20p 400n uic")
+    assert lines.index(".include lib/rx_toggle.ctl") > lines.index("tran 20p 400n uic")

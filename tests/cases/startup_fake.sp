@@ -11,17 +11,22 @@ startup_fake: benches/lib/bias_settle.ctl and rx_toggle.ctl on known start-up wa
 * receiver's last bad period ends at its max(k, g)-th rise, and rx_ns is the later of
 * max(kr, gr) x 6.25 ns and max(ks, gs) x 6.25 ns + 1.4 ns, less 100 ns. A k past 64
 * keeps that receiver at 30 %; -D sdead=1 holds sp low. -D dropsp=1 (or dropvbp=1) leaves
-* sp (or vbp) out of the saved vectors.
+* sp (or vbp) out of the saved vectors. -D rstop=T (sstop=T) holds rp (sp) low from T on: a
+* receiver that stops toggling.
+* The operating point the bench compares the end values with: vbn_ref = 0.4 V and vbp_ref =
+* 0.8 V, ref_tol = 0.02, each set by -D when given. -D kn=0 (kp=0) holds vbn (vbp) at 0 V
+* from the start: a bias that never starts.
 .param tn=150n tp=120n kr=19 gr=0 ks=23 gs=0 sdead=0 per=6.25n phs=1.4n c30=0.587785
+.param rstop=1 sstop=1 kn=1 kp=1
 Vdd vdd 0 pwl(0 0 100n 1.2)
 .subckt fake_top vdd
-Vbn vbn 0 pwl(0 0 100n 0.38 {tn-1p} 0.38 {tn} 0.4)
-Vbp vbp 0 pwl(0 0 100n 0.76 {tp-1p} 0.76 {tp} 0.8)
+Vbn vbn 0 pwl(0 0 100n {0.38*kn} {tn-1p} {0.38*kn} {tn} {0.4*kn})
+Vbp vbp 0 pwl(0 0 100n {0.76*kp} {tp-1p} {0.76*kp} {tp} {0.8*kp})
 Vgr glr 0 pulse(0 1.2 {0.75*per - 0.25n} 50p 50p 0.4n {per})
 Vgs gls 0 pulse(0 1.2 {0.75*per + phs - 0.25n} 50p 50p 0.4n {per})
-Brp rp 0 V = 0.6*(1 + tanh((sin(2*pi*(time)/per) - (time < (kr - 0.25)*per ? c30 : 0))/0.02))
-+ + (time < gr*per ? v(glr) : 0)
-Bsp sp 0 V = (1 - sdead)*(0.6*(1 + tanh((sin(2*pi*(time - phs)/per) - (time < (ks - 0.25)*per + phs ? c30 : 0))/0.02))
+Brp rp 0 V = (time < rstop ? 1 : 0)*(0.6*(1 + tanh((sin(2*pi*(time)/per) - (time < (kr - 0.25)*per ? c30 : 0))/0.02))
++ + (time < gr*per ? v(glr) : 0))
+Bsp sp 0 V = (time < sstop ? 1 : 0)*(1 - sdead)*(0.6*(1 + tanh((sin(2*pi*(time - phs)/per) - (time < (ks - 0.25)*per + phs ? c30 : 0))/0.02))
 + + (time < gs*per + phs ? v(gls) : 0))
 .ends fake_top
 xdut vdd fake_top
@@ -47,12 +52,39 @@ end
 if $?sdead
   alterparam sdead=$sdead
 end
+if $?rstop
+  alterparam rstop=$rstop
+end
+if $?sstop
+  alterparam sstop=$sstop
+end
+if $?kn
+  alterparam kn=$kn
+end
+if $?kp
+  alterparam kp=$kp
+end
 reset
 if $?dropsp
   save vdd xdut.vbn xdut.vbp xdut.rp
 end
 if $?dropvbp
   save vdd xdut.vbn xdut.rp xdut.sp
+end
+if $?vbn_ref
+else
+  set vbn_ref = 0.4
+end
+if $?vbp_ref
+else
+  set vbp_ref = 0.8
+end
+if $?ref_tol
+else
+  set ref_tol = 0.02
+end
+if $?noref
+  unset vbn_ref
 end
 tran 10p 400n uic
 set tramp = 100e-9
