@@ -1,10 +1,15 @@
 #!/usr/bin/env python3
 """The demo: the whole loop at tt from preset (bench `loop` through `signoff sim`), with
-the code after each update, the locked code, and a PNG of the code against time."""
+the code after each update, the locked code, and a PNG of the code against time. The plot's
+title says what was simulated: the blocks that signoff ran as schematics (its "Schematic of
+..." line) and the configuration's other cells as their extracted layout."""
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
+
+CONFIG = "signoff/davit.toml"
 
 BLOCK_NS = 8 * 6.25  # one update every 8 periods of the 160 MHz reference
 
@@ -34,7 +39,29 @@ def parse_log(text):
     return [int(c) for c in codes], figures
 
 
-def plot(codes, target, path):
+def views(signoff_out, cells):
+    """(extracted, schematic): the configuration's cells split by what the run simulated,
+    from signoff's "Schematic of a, b, c;" line. Raises ValueError when the line is missing
+    or names a cell the configuration does not have."""
+    found = re.findall(r"Schematic of ([^;]+);", signoff_out)
+    if len(found) != 1:
+        raise ValueError("signoff's output does not say which blocks were schematics")
+    schematic = [c.strip() for c in found[0].split(",")]
+    unknown = [c for c in schematic if c not in cells]
+    if unknown or not schematic:
+        raise ValueError(f"schematic blocks {schematic} not among the cells {cells}")
+    return [c for c in cells if c not in schematic], schematic
+
+
+def title(extracted, schematic):
+    parts = []
+    if extracted:
+        parts.append(", ".join(extracted) + " extracted layout")
+    parts.append(", ".join(schematic) + " schematic")
+    return "davit-delay loop at tt (" + "; ".join(parts) + ")"
+
+
+def plot(codes, target, path, heading):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -44,7 +71,7 @@ def plot(codes, target, path):
     ax.axhline(target, color="grey", linestyle="--", label=f"called-for code {target}")
     ax.set_xlabel("time after preset release (ns)")
     ax.set_ylabel("code")
-    ax.set_title("davit-delay loop at tt (schematic)")
+    ax.set_title(heading, fontsize=8)
     ax.legend(loc="lower right", fontsize=8)
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -52,7 +79,7 @@ def plot(codes, target, path):
 
 
 def main():
-    done = subprocess.run(["signoff", "sim", "signoff/davit.toml", "loop", "--corner", "tt"],
+    done = subprocess.run(["signoff", "sim", CONFIG, "loop", "--corner", "tt"],
                           capture_output=True, text=True)
     sys.stdout.write(done.stdout)
     if done.returncode != 0:
@@ -64,8 +91,10 @@ def main():
         print(f"update {k:2d}: code {code}")
     print(f"locked code {figures['lock_code']:g} (error {figures['lock_error_lsb']:g} LSB), "
           f"settled after {figures['settle_updates']:g} updates")
+    cells = tomllib.loads(Path(CONFIG).read_text())["library"]["cells"]
+    heading = title(*views(done.stdout, cells))
     out = Path("build/demo/loop_tt.png")
-    plot(codes, int(figures['target']), out)
+    plot(codes, int(figures['target']), out, heading)
     print(f"wrote {out}")
     return 0
 

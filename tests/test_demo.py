@@ -1,4 +1,4 @@
-"""The demo's reading of a loop bench log (scripts/demo.py)."""
+"""The demo's reading of a loop bench log and of what signoff simulated (scripts/demo.py)."""
 import sys
 from pathlib import Path
 
@@ -28,3 +28,29 @@ def test_bad_logs_fail(name):
 def test_empty_log_fails():
     with pytest.raises(ValueError):
         demo.parse_log("")
+
+
+CELLS = ["rx", "bias", "dcdl", "pd"]
+# signoff sim's closing line for davit.toml, whose delay line is its extracted layout
+SIM_OUT = "row settle, met ...\nNot a sign-off. Schematic of rx, bias, pd; runs in build/x/spec\n"
+
+
+def test_views_known_answer():
+    extracted, schematic = demo.views(SIM_OUT, CELLS)
+    assert (extracted, schematic) == (["dcdl"], ["rx", "bias", "pd"])
+    assert demo.title(extracted, schematic) == (
+        "davit-delay loop at tt (dcdl extracted layout; rx, bias, pd schematic)")
+
+
+def test_views_every_block_schematic():
+    out = SIM_OUT.replace("rx, bias, pd", "rx, bias, dcdl, pd")
+    extracted, schematic = demo.views(out, CELLS)
+    assert extracted == [] and demo.title(extracted, schematic).endswith("(rx, bias, dcdl, pd schematic)")
+
+
+@pytest.mark.parametrize("out", ["", SIM_OUT.replace("Schematic of", "Layout of"),
+                                 SIM_OUT.replace("rx, bias, pd", "rx, bias, lna"),
+                                 SIM_OUT + SIM_OUT])
+def test_views_missing_or_garbled_fails(out):
+    with pytest.raises(ValueError):
+        demo.views(out, CELLS)

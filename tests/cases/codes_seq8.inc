@@ -1,4 +1,4 @@
-* codes_seq8.inc: sources for the read_codes.ctl cases (tests/test_bench_measures.py).
+* codes_seq8.inc: sources for the read_codes.ctl cases (tests/test_read_codes_settle_lock.py).
 * upd_seq8: 2 ns pulses of upd (0.1 ns edges): one at 1-3 ns, wholly before the decks'
 * tfrom of 5 ns, then eight updates rising at 10, 20, ... 80 ns.
 * codes_seq8: the seven code bits b0 (LSB) .. b6, 0 or 1.2 V. The code is 42 up to 2 ns,
