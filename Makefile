@@ -11,6 +11,11 @@
 #               (block_idd)
 #   make crossings  each block's shortest bench once at the four crossings of
 #               crossings/davit_cross.toml (outside CI; doc/budgets.md records the runs)
+#   make ripple-phase  the supply square's phase against the decision edge, swept once
+#               outside CI: bench ripple with the square's step rph = 1, 3, 6, 12 and 25 ns
+#               before each decision, at tt, ss_cold and ff_hot (15 runs of 5-6 min, at most
+#               RIPPLE_JOBS = 3 at once) into build/ripple_phase/; benches/ripple.sp runs the
+#               row at the worst phase found
 #   make datasheet-runs  the datasheet's runs outside CI (rx_sweep at tt, ss_cold, ff_hot)
 #               into build/datasheet/
 #   make datasheet-plots RUN=<signoff output of a CI run> LABEL="<that run's name>"
@@ -24,7 +29,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all test pytest signoff demo outside-ci crossings check-generated clean layout-png flow \
-	datasheet-runs datasheet-plots
+	datasheet-runs datasheet-plots ripple-phase
 
 all: logic check-generated build/gds/dcdl.gds build/pex/dcdl_sim.spice
 
@@ -78,6 +83,12 @@ crossings: all
 
 flow:
 	bash flow/run.sh
+
+RIPPLE_PHASES := 1,3,6,12,25
+RIPPLE_JOBS ?= 3
+ripple-phase: all
+	signoff sim signoff/davit.toml ripple --corner tt,ss_cold,ff_hot --at rph=$(RIPPLE_PHASES) \
+	  -j $(RIPPLE_JOBS) --out build/ripple_phase
 
 datasheet-runs: all
 	mkdir -p build/datasheet/rx_sweep

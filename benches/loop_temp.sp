@@ -1,11 +1,16 @@
 loop_temp: mean locked code over temperature at typical, sensor fixed
-* Calibration at 25 C (lib/calibrate_code.ctl) sets the sensor to call for code 64 there.
-* Then three locked runs with that sensor, each from the override, released at 10 ns:
-* 25 C from code 64 (where the calibration put the lock), 4 updates, mean of updates 1-4;
-* -40 and 85 C (option temp after the reset) from the 25 C mean rounded, 4 updates, mean
-* of updates 1-4 (two whole cycles of the two-code dither; a start one code from the
-* new lock joins the cycle at the first update). A run whose four averaged codes span
-* more than 2 codes is still travelling: the deck stops without a figure (lib/lock_mean.ctl).
+* Calibration at 25 C (lib/calibrate_code.ctl) sets the sensor to call for code 64 there;
+* one more short run with the override at code 72 gives the line's step near 64 at 25 C
+* (lsb = -(b - a at 72)/8, lib/lock_start.ctl). Then three locked runs with that sensor,
+* each from the override at that condition's own lock, released at 10 ns, 4 updates:
+* 25 C from code 64 (where the calibration put the lock); -40 and 85 C (option temp after
+* the reset) each from the code that a short run there (override at 64, lib/lock_start.ctl)
+* finds the lock at: 64 + (b - a)/lsb, rounded. Each run's mean (lib/lock_mean.ctl) is that
+* of four updates where the code dithers, from the update before its walk turns: a start in
+* the dither or one code from it gives updates 1-4; a run still walking (no turn with four
+* updates to spare) or spanning more than 2 codes stops the deck without a figure.
+* Before, the -40 and 85 C runs started from the 25 C mean and averaged updates 1-4, which
+* held the walk between the two locks.
 * Figure: code_drift_lsb = largest minus smallest of the three means (codes = LSB; lib/code_spread.ctl).
 Vdd vdd 0 {vdd}
 .include lib/davit_bench.inc
@@ -25,25 +30,40 @@ set lsb = 0
 set tsense0 = 1.4e-9
 .include lib/calibrate_code.ctl
 alterparam tsense=$tsense1
+* the line's step near 64 at 25 C
+set cond = "25 C"
+set pcode = 72
+set lsb = 0
+alterparam ocode=72
+reset
+option temp=25
+.include lib/lock_start.ctl
+let lsbv = -1*($pe)/8
+if lsbv < 1e-12
+  echo "ERROR: loop_temp: the line's step near code 64 is $&lsbv s"
+  quit 1
+end
+set lsb = "$&lsbv"
 set nupd = 4
 set tstop = 250e-9
+unset mlist
+set start = 64
 alterparam ocode=64
 reset
 option temp=25
 .include lib/hold_run.ctl
-unset mlist
-set cond = "25 C"
 .include lib/lock_mean.ctl
-let st = floor(m + 0.5)
-set start = "$&st"
-set nupd = 4
-set tstop = 250e-9
 foreach c -40 85
+  set cond = "$c C"
+  set pcode = 64
+  alterparam ocode=64
+  reset
+  option temp=$c
+  .include lib/lock_start.ctl
   alterparam ocode=$start
   reset
   option temp=$c
   .include lib/hold_run.ctl
-  set cond = "$c C"
   .include lib/lock_mean.ctl
 end
 set nmeans = 3

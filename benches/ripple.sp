@@ -4,8 +4,25 @@ ripple: code excursion under a 50 mV pp, 10 MHz square on the supply
 * holds it within its two-code dither (the loop bench shows the cycle about the called-for
 * code). No quiet run is made: it would add about 200 ns to what is already one of the longest
 * runs of the project (doc/budgets.md). The dither counts in the excursion, so the figure reads up to 1 LSB high, never low.
-* Ripple run: override to the quiet code; at its release (10 ns) a 10 MHz square of
-* 50 mV pp (1 ns edges, centred on vdd) starts on the supply; 12 updates.
+* Ripple run: override to the quiet code, released between two clock edges; a 10 MHz
+* square of 50 mV pp (1 ns edges, centred on vdd, low until its first step) on the supply;
+* 12 updates.
+* Phase: the square's period (100 ns) is two update blocks, so every decision sees a step
+* at the same time before it. rph (ns) is that time: each step's centre comes rph before a
+* decision edge (the rising edge of a that starts period 7 of a block, where the arbiter
+* decides the next update). The deck places it from its own calibration: a's edges at
+* the quiet code come at the calibration's crossing + da64 + k 6.25 ns; the release (trel)
+* is put half a period before one of them, within 3.2 ns of 10 ns, so that edge is the
+* first after the release and the block's first (rtl/davit_logic.sv), and the decision of
+* update k is 6 periods later plus (k - 1) blocks. The first step is the first that keeps
+* rph before a decision (15-40 ns after the release). After the run each upd rise must
+* come 31.25 ns (five periods) after its decision edge within 1 ns, and each decision edge
+* of a is found within 1.5 ns of where it was placed, else an ERROR line and exit 1: the
+* phase is the circuit's, not assumed. Prints step_to_decision_min_ns and _max_ns, the least
+* and the largest measured (from a step's centre to a's edge). rph's default is the worst phase of the sweep
+* `make ripple-phase` (outside CI; see below).
+* Before: the square started at the release (10 ns) and every decision fell 36-43 ns after
+* a step at every corner, the one phase the bench looked at.
 * Figure: code_excursion_lsb = the largest |code - quiet code| over the 12 updates
 * (lib/excursion.ctl).
 * Solver: KLU in place of Sparse 1.3 (this was the longest run of the project,
@@ -20,15 +37,18 @@ ripple: code excursion under a 50 mV pp, 10 MHz square on the supply
 * deck: KLU fails, KLU with rshunt=1e12 converges by gmin stepping, Sparse by source
 * stepping).
 .option klu rshunt=1e12
-.param rip=0
+.param rip=0 tsq=10n rph=25
 Vdd vdd0 0 {vdd-0.025*rip}
-Vrip vdd vdd0 pulse(0 {0.05*rip} 10n 1n 1n 49n 100n)
+Vrip vdd vdd0 pulse(0 {0.05*rip} {tsq} 1n 1n 49n 100n)
+* rph made readable in the control section (v(rphv) in ns)
+Vph rphv 0 {rph}
+Rph rphv 0 1meg
 .include lib/davit_bench.inc
 .include lib/override_code.inc
 .include ../build/logic/davit_logic_vl.spice
 .param trel=10n
 .save v(vdd) v(bclk) v(xdut.a) v(xdut.b) v(xdut.rp) v(upd) v(code0) v(code1) v(code2)
-+ v(code3) v(code4) v(code5) v(code6)
++ v(code3) v(code4) v(code5) v(code6) v(rphv)
 .control
 * Largest step 50p in every run of this deck (calibration too): the figures are codes read
 * against a calibration made with the same step, and 50p takes about 17 % less CPU than
@@ -39,7 +59,11 @@ set offs = 0
 set lsb = 0
 set tsense0 = 1.4e-9
 .include lib/calibrate_code.ctl
+let rph_in = v(rphv)
+.include lib/ripple_phase.ctl
 alterparam tsense=$tsense1
+alterparam trel=$trel_s
+alterparam tsq=$tsq_s
 set quiet = 64
 set nupd = 12
 set tstop = 650e-9
@@ -48,6 +72,7 @@ alterparam rip=1
 reset
 .include lib/hold_run.ctl
 .include lib/excursion.ctl
+.include lib/decision_phase.ctl
 let code_excursion_lsb = excursion
 echo "code_excursion_lsb = $&code_excursion_lsb"
 .endc
