@@ -19,10 +19,14 @@ ripple: code excursion under a 50 mV pp, 10 MHz square on the supply
 * come 31.25 ns (five periods) after its decision edge within 1 ns, and each decision edge
 * of a is found within 1.5 ns of where it was placed, else an ERROR line and exit 1: the
 * phase is the circuit's, not assumed. Prints step_to_decision_min_ns and _max_ns, the least
-* and the largest measured (from a step's centre to a's edge). rph's default is the worst phase of the sweep
-* `make ripple-phase` (outside CI; see below).
+* and the largest measured (from a step's centre to a's edge).
 * Before: the square started at the release (10 ns) and every decision fell 36-43 ns after
 * a step at every corner, the one phase the bench looked at.
+* rph's default, 1 ns, is the worst of the sweep `make ripple-phase` (rph 1, 3, 6, 12, 25 ns
+* at tt, ss_cold and ff_hot, 2026-12-23 06:00-06:36; extracted line, schematic rx, bias,
+* pd): every run read 1 LSB, the two-code dither (65/64 or 63/64), and each measured phase
+* was within 0.16 ns of its rph. On that tie (ss_cold too read 1 LSB at every phase) the row
+* runs the step that comes latest, 1 ns before each decision.
 * Figure: code_excursion_lsb = the largest |code - quiet code| over the 12 updates
 * (lib/excursion.ctl).
 * Solver: KLU in place of Sparse 1.3 (this was the longest run of the project,
@@ -37,7 +41,7 @@ ripple: code excursion under a 50 mV pp, 10 MHz square on the supply
 * deck: KLU fails, KLU with rshunt=1e12 converges by gmin stepping, Sparse by source
 * stepping).
 .option klu rshunt=1e12
-.param rip=0 tsq=10n rph=25
+.param rip=0 tsq=10n rph=1
 Vdd vdd0 0 {vdd-0.025*rip}
 Vrip vdd vdd0 pulse(0 {0.05*rip} {tsq} 1n 1n 49n 100n)
 * rph made readable in the control section (v(rphv) in ns)

@@ -13,6 +13,10 @@ startup: bias and receivers after a supply ramp, from all nodes at 0 V
 * rx_ns (lib/rx_toggle.ctl): the end of the last input period in which either receiver's
 * output (rp, sp) is not toggling at the input period (within 5 %) with a duty of 40 to
 * 60 %, less 100 ns; each receiver must toggle to the end of the run; the same 50 ns guard.
+* Solver: KLU with rshunt (1 TOhm from every node to ground, 1 pA at 1 V), as in the loop
+* decks: the reference .op of the whole top at ss_cold failed with Sparse 1.3 (gmin and source
+* stepping, then the transient op: timestep too small; signoff sim, 2026-12-23 06:09).
+.option klu rshunt=1e12
 .param vr0=0
 Vdd vdd 0 pwl(0 {vr0*vdd} 100n {vdd})
 .include lib/davit_bench.inc
