@@ -25,8 +25,9 @@
 * mirror's input branch, outside the replica loop. Both shape vbp's step; the deck
 * prints vbp's overshoot and the PM the second-order formula gives for it
 * (vbp_overshoot_pct, vbp_pm_2nd_order_deg) only to show that it is not the loop's.
-* The loop's own error, replica output minus swing reference (vrep - vref), carries
-* neither feed-through: it is the figure the comparison rests on (err_*).
+* The loop's own error, replica output minus its reference (vrep - vref before the bias
+* generator's revision 3, vrep - vbp since), carries neither feed-through: it is the
+* figure the comparison rests on (err_*).
 *
 * Figures (all from one transient, 50 ps steps, 300 ns; computed in lib/step_measure.ctl,
 * which tests/test_step_measure.py checks on waveforms of known damping):
@@ -42,6 +43,9 @@
 *                       above settled; err_decay_mhz = 1 / (2 pi err_decay_ns)
 * A measure that fails stops the deck with no figure after it.
 *
+* Since revision 3 of the bias generator the loop drives vbn and vbp is a diode's node
+* (spice/bias.spice); the replica bench's double injection is at vbn. What follows is
+* what this deck showed on revision 2 (vbp the loop's output).
 * What it shows (runs of `signoff sim signoff/davit.toml replica_step --corner C`,
 * 2026-12-22 20:36-20:38, bias schematic, dcdl from its extracted layout): the step is
 * not second-order-like. The error jumps by 3.9-5.7 mV and decays as one exponential,
@@ -68,13 +72,13 @@ XL vdd 0 vdd 0 0 0 0 0 0 0 vdd vbn vbp la lb lclk vdd 0 dcdl
 XCla  la   0 cparasitic c=6f
 XClb  lb   0 cparasitic c=6f
 XClc  lclk 0 cparasitic c=42f
-.save v(vdd) v(vbp) v(vbn) v(xb.xcore.vrep) v(xb.xcore.vref)
+.save v(vdd) v(vbp) v(vbn) v(xb.xcore.vrep)
 
 .control
 set num_threads=1
 tran 50p 300n
 let sig = v(vbp)
-let err = v(xb.xcore.vrep) - v(xb.xcore.vref)
+let err = v(xb.xcore.vrep) - v(vbp)
 .include lib/step_measure.ctl
 .endc
 .end

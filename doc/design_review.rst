@@ -536,8 +536,10 @@ what covers each case in the project as it now stands.
      - Revision 3's bias regulates the replica's own current; what is left is I_b's
        cascode (about 0.5 % over the range) and the amplifier's residual (doc/attempts/
        supply_slope.md, attempts 4 to 6).
-     - bench bias_op, row r1_tail_tracking (I_tail / iref over the range, within 0.5 %);
-       bench dcdl slope_line_ps_per_mv_c8/c64/c120.
+     - bench bias_op: row r1_tail_current (I_tail / iref over the range, within 0.5 %:
+       missed, 0.65-0.76 %, on signoff/pending) and row r1_tail_tracking (the replica's
+       tail copy against a cell tail over the range); bench dcdl
+       slope_line_ps_per_mv_c8/c64/c120.
    * - C11
      - Output stages: the tail was 4/1 um at vbn (about 14 uA) where its comment said a
        quarter of a cell tail (42 uA); each stage moved -0.4 to -0.7 ps/mV.

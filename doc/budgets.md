@@ -154,3 +154,38 @@ The row supply_slope (at most 0.15 in magnitude) is missed at -40 C at every cor
 receivers and the output stages cancel; the line's eight stages against the twin's one
 are what is left (doc/attempts/supply_slope.md). The static row supply_shift (tt only)
 reads 1 LSB against 3.
+
+## The ripple square's phase against the decision edge (outside CI)
+
+`make ripple-phase` (benches/ripple.sp with its parameter rph, the time from each step of
+the 50 mV pp 10 MHz square's centre to the next decision edge; the deck places the
+release and the square from its own calibration and checks after the run that every upd
+rise and a-edge came where it was placed), 2026-12-23 06:00-06:36, two runs at once,
+4082 s of CPU in all, on the circuit of commit "Corner splits configuration: ..." (the
+bias generator before revision 3; extracted line, schematic rx, bias, pd). Every run
+read 1 LSB, the loop's two-code dither: the square moved the code no further at any
+phase. Each measured phase was within 0.16 ns of its rph.
+
+| rph (ns) | corner | excursion (LSB) | codes, updates 1-12 | run (s) |
+|---|---|---|---|---|
+| 1 | tt | 1 | 63 64 65 64 65 64 65 64 65 64 65 64 | 277 |
+| 3 | tt | 1 | 65 64 (x6) | 268 |
+| 6 | tt | 1 | 65 64 (x6) | 303 |
+| 12 | tt | 1 | 65 64 (x6) | 304 |
+| 25 | tt | 1 | 63 64 (x6) | 260 |
+| 1 | ss_cold | 1 | 63 64 65 64 65 64 65 64 65 64 65 64 | 258 |
+| 3 | ss_cold | 1 | 65 64 (x6) | 259 |
+| 6 | ss_cold | 1 | 65 64 (x6) | 257 |
+| 12 | ss_cold | 1 | 65 64 (x6) | 265 |
+| 25 | ss_cold | 1 | 63 64 (x6) | 280 |
+| 1 | ff_hot | 1 | 65 64 (x6) | 303 |
+| 3 | ff_hot | 1 | 65 64 (x6) | 310 |
+| 6 | ff_hot | 1 | 65 64 (x6) | 251 |
+| 12 | ff_hot | 1 | 65 64 (x6) | 251 |
+| 25 | ff_hot | 1 | 63 64 (x6) | 275 |
+
+Every phase tied at 1 LSB, so the row runs at the latest step before a decision, rph =
+1 ns (signoff/davit.toml's ripple bench). The sweep was run before the bias generator's
+revision 3 (doc/design_review.rst), whose vbn is a node inside the replica loop (review
+Y2); it has not been run again on revision 3: the row itself runs at rph = 1 ns at every
+corner in CI.

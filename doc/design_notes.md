@@ -628,3 +628,46 @@ otherwise; "scratch" means a one-off deck run while sizing, not a committed benc
   underscore.
 - Fix: index vectors named without underscores (cwi, sgi, pwi); tests/test_code_windows.py
   checks that the second read is the one taken, with a drift of either sign.
+
+### A release of the override restarted from 64
+- Seen: a 10 ns override at code 127 or 120 at power-up, whose first clock edge comes
+  after 10 ns, released the loop from the preset code 64 (a case on the landed logic).
+- Cause: the accumulator loaded ovr_code only on clock edges, and at power-up the clock
+  comes through the line.
+- Fix: rtl/davit_logic.sv latches ovr_code while ovr_en is high (64 while preset_n is
+  low); a flop edge_seen, cleared by the override or the preset, makes the next clock
+  edge load the latched code and start a block; the code pins read ovr_code under the
+  override, the latch until that edge. The Icarus bench releases before the first edge
+  (a 10 ns override at 127 at power-up, releases with the clock stopped low and high, at
+  both rails and at 63/64); tests/cases/logic_release.sp runs the same on the Icarus,
+  cell and Verilator views. ovr_code must be steady while ovr_en falls (the latch closes
+  on that edge; doc/datasheet.md).
+
+### A latch with a constant input raced its own enable
+- Seen: the first form of that latch (constant data and a reset) came out of Yosys as a
+  plain latch whose data is preset_n, racing its closing enable at the preset's release.
+- Cause: Yosys folded the constant and the reset into the latch's data.
+- Fix: no latch has a constant input (the preset value enters through the data mux).
+
+### The start-up bench's reference operating point failed at ss_cold
+- Seen: the new .op taken before the ramp (the bias's end values are compared with it)
+  would not converge on Sparse at ss_cold.
+- Cause: as the loop benches (Sparse on the whole top at ss_cold).
+- Fix: `.option klu rshunt=1e12` in benches/startup.sp; at tt no figure moved and the run
+  went from 190 to 145 s of CPU (`signoff sim`, 2026-12-23).
+
+### An echo voided a loop_supply run
+- Seen: the first run of the new loop_supply deck stopped: an `echo` of `$&from-$&f3`.
+- Cause: ngspice reads `$&from-` as an expression it cannot evaluate in an echo.
+- Fix: the echo, and tests that check that ngspice printed no error.
+
+### A one-element vector's index
+- Seen: `x[0]` on a vector of one element failed in ngspice's control language.
+- Fix: `vecmax` where the part reads the only element.
+
+### Runs crashed while the logic's view was rebuilt
+- Seen: four crossing runs of bench dcdl ended with ngspice's exit code -11 (2026-12-23
+  06:49-06:50).
+- Cause: `make all` rebuilt the logic's Verilator view under the running d_cosim
+  instances.
+- Fix: rerun after the build; no run is started while build/logic is being rebuilt.
