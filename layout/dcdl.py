@@ -5,8 +5,9 @@ Writes build/gds/dcdl.gds (top cell dcdl), matching spice/dcdl.spice. Run with $
 Floorplan (um; x to the right, y up; 11 slots of 24.5, 269.5 wide, -15 to 106 high):
   slot 0 and 10: dummy stages (dummy cell, dummy units); slots 1-8: X1..X8; slot 9: XTW,
   all alike and in one orientation; rp/rn enter on the left, sp/sn on the right.
-  y -15..0      output row under slots 8-9: clock driver, XOC, XOA | XOB, XOD, with XOB and
-                XOD the mirror images of XOA and XOC about the slot 8/9 boundary (a | b)
+  y -15..0      output row under slots 7-10 (x 185.5 to 251): clock driver, XOC, XOA | XOB,
+                XOD at a 14 um pitch, with XOB and XOD the mirror images of XOA and XOC
+                about the slot 8/9 boundary (a | b)
   y 0..20.8     cells: vdd rail, loads, outn/vbp/outp lines, pair, inp/inn lines, tail, vbn,
                 vss rail; Metal3 jogs at each slot's left edge carry outputs to next inputs
   y 21.6..91.6  capacitor array, one pitch of 3.5 in y: 20 rows of units, rows 0 and 19

@@ -18,13 +18,15 @@ at 20 MHz, with an asynchronous preset to 64 and an external override.
                              [ cmim array on the taps, output stage, ]              | late
                              [ separate clock driver                 ]-- clk --+    v
                                   ^ c0..c6           ^ vbn, vbp                +->[logic: /8, accumulator]
- iref ->[bias: LV cascode mirror, quarter replica, swing ref, error amp]               |
+ iref ->[bias: LV cascode mirror, vbp diode at I_b, quarter replica, amp -> vbn]       |
                                                 preset_n, ovr_en, ovr_code[6:0] -> code[6:0], upd
 ```
 
 Blocks, one a file: `spice/rx.spice` (AC-coupled, self-biased receiver: current-mode
 stages under an offset servo, a built-in offset against the amplitude term, CMOS output),
-`spice/bias.spice` (low-voltage cascoded mirror, replica-bias loop), `spice/dcdl*.spice`
+`spice/bias.spice` (low-voltage cascoded mirror; vbp the Vsg of two load fingers at a
+cascoded copy of iref, and a replica-bias loop that drives vbn, so that the swing follows
+the load's own PMOS and the cells' current is the replica's), `spice/dcdl*.spice`
 (the line, its array, the twin stage, output stages and clock driver),
 `spice/pd.spice` (StrongARM-style arbiter), `rtl/davit_logic.sv` (divider and
 accumulator), `spice/davit.spice` (the top, wiring only). The model of the loop,
