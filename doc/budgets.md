@@ -185,7 +185,22 @@ phase. Each measured phase was within 0.16 ns of its rph.
 | 25 | ff_hot | 1 | 63 64 (x6) | 275 |
 
 Every phase tied at 1 LSB, so the row runs at the latest step before a decision, rph =
-1 ns (signoff/davit.toml's ripple bench). The sweep was run before the bias generator's
-revision 3 (doc/design_review.rst), whose vbn is a node inside the replica loop (review
-Y2); it has not been run again on revision 3: the row itself runs at rph = 1 ns at every
-corner in CI.
+1 ns (signoff/davit.toml's ripple bench).
+
+The same sweep again on the bias generator's revision 3 (doc/design_review.rst; its vbn
+is a node inside the replica loop, review Y2), `make ripple-phase` with RIPPLE_JOBS=2,
+2026-12-23 06:53-08:10, on the merged work tree with the logic that takes ovr_code
+without a clock edge (extracted line, schematic rx, bias, pd; the machine carried 8 to 12
+runs at once, so the run times, 263-840 s, are not CPU budgets): every one of the 15 runs
+read 1 LSB again, the two-code dither (63 and 64 alternating at rph = 1 ns, 65 and 64
+at the other phases, from update 1 to 12):
+
+| rph (ns) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 | 1 (63 64 ...) | 1 (63 64 ...) | 1 (63 64 ...) |
+| 3 | 1 (65 64 ...) | 1 (65 64 ...) | 1 (65 64 ...) |
+| 6 | 1 (65 64 ...) | 1 (65 64 ...) | 1 (65 64 ...) |
+| 12 | 1 (65 64 ...) | 1 (65 64 ...) | 1 (65 64 ...) |
+| 25 | 1 (65 64 ...) | 1 (65 64 ...) | 1 (65 64 ...) |
+
+The row stays at rph = 1 ns.
