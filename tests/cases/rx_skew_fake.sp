@@ -6,7 +6,9 @@ rx_skew_fake: benches/lib/rx_skew.ctl on edges placed at known times
 * and skew_ps = (sa + sb) / 2. spend and rpend (s) stop sp and rp toggling. The bench clock
 * crosses 0 rising at every 6.25 ns; a rises d0 after each crossing before 45 ns and
 * d0 + 127 lsb after each from 50 ns. Defaults: sa = sb = 22 ps, d0 1 ns, lsb 20 ps.
-* Every edge is a 50 ps linear ramp through vdd/2 at its time.
+* Every edge is a 50 ps linear ramp through vdd/2 at its time. The deck's times for
+* lib/rx_skew.ctl: tskew 37.6 ns and tcode 45 ns (-D tskew=..., -D tcode=... move them;
+* -D notskew=1 or -D notcode=1 leaves one unset).
 .param tr=38.3n sa=22p sb=22p per=6.25n d0=1n lsb=20p spend=1 rpend=1
 Vdd vdd 0 1.2
 Vclk bclk 0 sin(0 0.4 160e6)
@@ -42,6 +44,16 @@ if $?rpend
 end
 reset
 tran 5p 56n
+if $?notskew = 0
+  if $?tskew = 0
+    set tskew = 37.6e-9
+  end
+end
+if $?notcode = 0
+  if $?tcode = 0
+    set tcode = 45e-9
+  end
+end
 .include ../../benches/lib/rx_skew.ctl
 .endc
 .end
