@@ -2,10 +2,12 @@
 with known answers (tests/cases/):
 - benches/lib/rx_skew.ctl: rx's skew_ps, skew_lsb and lsb_ps (rx_skew_fake.sp), with each
   sense edge paired to its reference edge within half a period, on both sides of the
-  37.6 ns start of the measurement;
+  start of the measurement (tskew), each pair and a's code-0 edge refused after the code's
+  step (tcode); and benches/rx.sp's own times leave each pair at its code;
 - benches/lib/carry_dnl.ctl: dcdl_dnl's DNL at each carry and the worst
-  (carry_dnl_fake.sp), and benches/make_dnl_deck.py's deck: each measured edge comes
-  with the code the deck names it for, held from a period before it;
+  (carry_dnl_fake.sp), an edge past the next code's step refused, and
+  benches/make_dnl_deck.py's deck: each measured edge comes with the code the deck names
+  it for, held from a period before it;
 - benches/lib/line_span.ctl: the drawn line's span_ns, delay0_ns, lsb_ps and delay127_ns
   (line_span_fake.sp);
 - benches/lib/stick_codes.ctl: override_stick's figures from a code sequence
@@ -18,6 +20,7 @@ be must stop the run with an ERROR line and no figure. ngspice must be installed
 tests fail, not skip, without it.
 """
 import importlib.util
+import math
 import re
 from pathlib import Path
 
@@ -54,22 +57,22 @@ def test_rx_skew_known_answer(tmp_path):
     assert figure(r.stdout, "skew_lsb") == pytest.approx(1.1, abs=0.005)
 
 
-@pytest.mark.parametrize("tr", ["38.3n", "37.59n"])
+@pytest.mark.parametrize("tr", ["38.3n", "31.34n"])
 def test_rx_skew_mean_of_two_unequal_pairs(tmp_path, tr):
     # 20 and 30 ps: the mean, 25, whichever pair comes first (not one of them, not the sum)
-    r = run_ngspice("rx_skew_fake.sp", tmp_path, tr=tr, sa="20p", sb="30p")
+    r = run_ngspice("rx_skew_fake.sp", tmp_path, tr=tr, sa="20p", sb="30p", tskew="31.35e-9")
     assert figure(r.stdout, "skew_ps") == pytest.approx(25, abs=0.05), r.stdout
 
 
 def test_rx_skew_sense_edge_after_the_start_reference_before(tmp_path):
-    # rp rises 10 ps before 37.6 ns and sp 12 ps after it: taking both as the first after
-    # 37.6 ns read -6228 ps (one period off) for this skew of +22 ps
-    r = run_ngspice("rx_skew_fake.sp", tmp_path, tr="37.59n")
+    # rp rises 10 ps before tskew and sp 12 ps after it: taking both as the first after
+    # tskew read -6228 ps (one period off) for this skew of +22 ps
+    r = run_ngspice("rx_skew_fake.sp", tmp_path, tr="31.34n", tskew="31.35e-9")
     assert figure(r.stdout, "skew_ps") == pytest.approx(22, abs=0.05), r.stdout
 
 
 def test_rx_skew_sense_edge_before_the_start_reference_after(tmp_path):
-    # the other side: sp 10 ps before 37.6 ns, rp 10 ps after; skew -20 ps (read +6230)
+    # the other side: sp 10 ps before tskew (37.6 ns), rp 10 ps after; skew -20 ps (read +6230)
     r = run_ngspice("rx_skew_fake.sp", tmp_path, tr="37.61n", sa="-20p", sb="-20p")
     assert figure(r.stdout, "skew_ps") == pytest.approx(-20, abs=0.05), r.stdout
     assert figure(r.stdout, "skew_lsb") == pytest.approx(-1, abs=0.005), r.stdout
@@ -85,6 +88,52 @@ def test_rx_skew_sense_edge_before_the_start_reference_after(tmp_path):
 def test_rx_skew_missing_edge_fails(tmp_path, defines):
     r = run_ngspice("rx_skew_fake.sp", tmp_path, **defines)
     assert failed(r, "rx_skew", *SKEW), r.stdout
+
+
+@pytest.mark.parametrize("defines", [
+    # rp rising at 37.4 ns + k periods, the skew taken after 37.6 ns: the second pair at
+    # 49.9 ns comes after the step to code 127 at 45 ns (benches/rx.sp's old timing)
+    {"tr": "37.4n"},
+    {"tcode": "44.5e-9"},    # the step between the second pair's rp (44.55) and sp edges
+    {"tcode": "38.4e-9"},    # a's code-0 edge (38.5 ns) after the step
+    {"tcode": "49e-9"},      # no crossing 1.5 ns after the step inside the run
+    {"notskew": 1},          # the deck set no tskew
+    {"notcode": 1},          # nor tcode
+])
+def test_rx_skew_edge_at_the_wrong_code_fails(tmp_path, defines):
+    r = run_ngspice("rx_skew_fake.sp", tmp_path, **defines)
+    assert failed(r, "rx_skew", *SKEW), r.stdout
+
+
+def test_rx_skew_pairs_before_the_step_pass(tmp_path):
+    # the same edges with the step just after the second pair: read, 22 ps
+    r = run_ngspice("rx_skew_fake.sp", tmp_path, tcode="44.7e-9")
+    assert figure(r.stdout, "skew_ps") == pytest.approx(22, abs=0.05), r.stdout
+
+
+def test_rx_deck_reads_each_pair_at_its_code():
+    """benches/rx.sp's own times: every code pin steps once, at tcode; the skew's two rp
+    edges (each within 1 ns of its crossing, the first after tskew + T/2: 0.12 ns before
+    it at tt) and their sp edges (within 0.5 ns: the row's limit is 3 LSB, about 60 ps)
+    come before tcode; a's code-0 edge (at most 4 ns after its crossing at r1's period)
+    too; the code-127 crossing, the first 1.5 ns after tcode, leaves one period less the
+    code lead for a's edge inside the run (lib/rx_skew.ctl checks the edges themselves)."""
+    deck = (ROOT / "benches" / "rx.sp").read_text()
+    per = 6.25
+    tskew = float(re.search(r"^set tskew = (\S+)$", deck, re.M)[1]) * 1e9
+    tcode = float(re.search(r"^set tcode = (\S+)$", deck, re.M)[1]) * 1e9
+    tstop = float(re.search(r"^tran \d+p (\S+)n$", deck, re.M)[1])
+    steps = re.findall(r"^Vd(\d) code\1 0 pwl\(0 0 (\S+)n 0 (\S+)n \{vdd\}\)$", deck, re.M)
+    assert sorted(int(b) for b, _, _ in steps) == list(range(7)), deck
+    assert all(float(t0) == tcode and float(t1) == tcode + 0.1 for _, t0, t1 in steps)
+    # tskew half a period before a crossing: rp's edges near the crossings after it
+    assert abs((tskew / per) % 1 - 0.5) < 1e-9
+    second = tskew + per / 2 + per            # the second pair's crossing
+    assert second + 1.0 + 0.5 < tcode          # its rp edge, and sp's
+    assert tskew + per / 2 + 4.0 < tcode       # a's code-0 edge of the first crossing
+    cs127 = per * math.ceil((tcode + 1.5) / per)
+    assert cs127 + per - 0.5 <= tstop
+
 
 
 # ---- carry_dnl.ctl ----
@@ -119,6 +168,9 @@ def test_carry_dnl_known_answers_any_order(tmp_path, steps, want):
     {"drop": 127},       # the deck did not measure code 127
     {"drop": 111},
     {"lsb": "-5e-12"},   # the delay falls with code: no LSB to divide by
+    {"late": 96},        # an edge still in the line at the next code's step
+    {"late": 0},
+    {"nodmax": 1},       # the deck set no latest delay
 ])
 def test_carry_dnl_missing_or_reversed_fails(tmp_path, defines):
     r = run_ngspice("carry_dnl_fake.sp", tmp_path, steps="1 1 1 1 1 1 1", **defines)
@@ -134,9 +186,9 @@ def load_generator():
 
 
 def pwl_bits(deck):
-    """{bit: [(t_ns, level)]} from the deck's Vd<bit> ovr_code<bit> PWL sources."""
+    """{bit: [(t_ns, level)]} from the deck's Vd<bit> code<bit> PWL sources."""
     bits = {}
-    for m in re.finditer(r"^Vd(\d) ovr_code\1 0 pwl\((.*)\)$", deck, re.M):
+    for m in re.finditer(r"^Vd(\d) code\1 0 pwl\((.*)\)$", deck, re.M):
         words = m[2].split()
         pts = []
         for t, v in zip(words[0::2], words[1::2]):
@@ -161,15 +213,19 @@ def code_at(bits, t):
     return code
 
 
-MEAS = re.compile(r"^let da(\d+) = -1\nmeas tran da\1 when v\(xdut\.a\)=\$&vh rise=1 "
-                  r"td=(\S+)n\nlet da\1 = da\1 - (\S+)$", re.M)
+MEAS = re.compile(r"^let tr = -1\nlet da(\d+) = -1\n"
+                  r"meas tran tr when v\(xdut\.rp\)=\$&vh rise=1 td=(\S+)n\n"
+                  r"meas tran da\1 when v\(xdut\.a\)=\$&vh rise=1 td=\$&tr\n"
+                  r"if \(tr < 0\) \| \(da\1 > (\S+)\)\n  let da\1 = -1\nelse\n"
+                  r"  let da\1 = da\1 - tr\nend$", re.M)
 
 
 def dnl_deck_faults(deck, gen):
     """What is wrong in a dcdl_dnl deck: each code that lib/carry_dnl.ctl reads must be
-    measured once, on a's first rise 0.2 ns after a rising crossing of the bench clock,
-    less that crossing's time, with the code held from a period before the crossing until
-    5.5 ns after it, inside the run."""
+    measured once, from rp's first rise after half a period before a rising crossing of
+    the bench clock to a's next rise, refused when a's edge comes after the next code's
+    step (one period less the lead after the crossing), with the code held from a period
+    before the crossing until that step, inside the run."""
     faults = []
     bits = pwl_bits(deck)
     meas = MEAS.findall(deck)
@@ -177,14 +233,16 @@ def dnl_deck_faults(deck, gen):
     if sorted(int(c) for c, _, _ in meas) != want:
         faults.append(f"codes measured: {sorted(int(c) for c, _, _ in meas)}")
     per = gen.PERIOD_NS
-    tstop = float(re.search(r"^tran 20p (\S+)n$", deck, re.M)[1])
-    for code, td, edge in meas:
-        e = float(edge) * 1e9
-        if abs(float(td) - (e + 0.2)) > 1e-9:
-            faults.append(f"da{code}: td {td} ns against the edge {e} ns")
+    tstop = float(re.search(r"^tran \d+p (\S+)n$", deck, re.M)[1])
+    for code, td, latest in meas:
+        e = float(td) + per / 2
+        step = float(latest) * 1e9
         if abs(e / per - round(e / per)) > 1e-9:
-            faults.append(f"da{code}: {e} ns is not a rising crossing of the bench clock")
-        held = {code_at(bits, e - per + 0.1 * i) for i in range(116)}
+            faults.append(f"da{code}: rp searched from {td} ns, not half a period before a "
+                          "rising crossing of the bench clock")
+        if abs(step - (e + per - gen.LEAD_NS)) > 1e-9:
+            faults.append(f"da{code}: a's latest edge {step} ns against the next step")
+        held = {code_at(bits, e - per + 0.1 * i) for i in range(int(10 * (2 * per - gen.LEAD_NS)))}
         if held != {int(code)}:
             faults.append(f"da{code}: codes {sorted(held)} held around the edge at {e} ns")
         if tstop <= e + per:
@@ -202,9 +260,9 @@ def test_dnl_deck_measures_each_code_where_it_is_held():
 
 
 @pytest.mark.parametrize("old, new", [
-    ("td=62.7n", "td=75.2n"),                  # da15 measured on da16's edge
-    ("let da16 = da16 - 75e-9", "let da16 = da16 - 62.5e-9"),  # the wrong edge subtracted
-    ("td=150.2n", "td=143.95n"),               # da64 one period early: code 63 still held
+    ("td=28.125n", "td=40.625n"),              # da15 measured on da16's edge
+    ("(da16 > 4.95e-08)", "(da16 > 5.575e-08)"),  # a's edge allowed past the next step
+    ("td=115.625n", "td=109.375n"),            # da64 one period early: code 63 still held
     ("let da112 = -1\n", ""),                  # no start at -1
 ])
 def test_dnl_deck_check_sees_a_swapped_edge(old, new):

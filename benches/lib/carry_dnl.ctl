@@ -5,16 +5,19 @@
 * code. The generated deck starts each at -1 before its meas (a failed meas keeps the
 * value it had) and subtracts its edge's time after, so a missing edge reads below 0.
 * LSB = (da127 - da0) / 127; DNL at carry 16k = (da16k - da(16k-1)) / LSB - 1.
+* The deck also sets the vector dmax (s): the latest a delay may be, the next code's step
+* after its edge's crossing (an edge later than that was still in the line at the step).
 * Prints each carry's DNL, lsb_ps and carry_dnl_lsb (the lowest of the seven). A delay
-* that is missing or not positive, or an LSB that is not positive, prints an ERROR line
-* and quits with status 1 before any figure. (A comparison on a vector that does not
-* exist is false, so each delay is counted only where it is found positive.)
+* that is missing, not positive or past dmax, no dmax, or an LSB that is not positive,
+* prints an ERROR line and quits with status 1 before any figure. (A comparison on a
+* vector that does not exist is false, so each delay is counted only where it is found
+* inside 0 .. dmax.)
 let nfound = 0
 foreach c 0 127 15 16 31 32 47 48 63 64 79 80 95 96 111 112
-  if da$c > 0
+  if (da$c > 0) & (da$c < dmax)
     let nfound = nfound + 1
   else
-    echo "ERROR: carry_dnl: no delay at code $c"
+    echo "ERROR: carry_dnl: no delay at code $c inside 0 .. dmax"
   end
 end
 if nfound <> 16

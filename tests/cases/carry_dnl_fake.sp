@@ -4,7 +4,8 @@ carry_dnl_fake: benches/lib/carry_dnl.ctl on delays given on the command line
 * code 0, whose step at carry 16k is the k-th of steps, in LSB, so its DNL is that less 1
 * (steps are given, not DNLs: compose reads "0 -0.4" as one difference). -D lsb=... sets another
 * LSB (a negative one: the line's delay falls with code); -D miss=48 sets da48 to what a
-* missing edge leaves (-1 less its edge's time), -D drop=48 leaves da48 out.
+* missing edge leaves (-1 less its edge's time), -D drop=48 leaves da48 out, -D late=48
+* puts da48 past dmax (5.75 ns, the deck's next step) and -D nodmax=1 leaves dmax out.
 V1 vdd 0 1.2
 R1 vdd 0 1meg
 .control
@@ -28,6 +29,12 @@ if $?miss
 end
 if $?drop
   unlet da$drop
+end
+if $?late
+  let da$late = 5.8e-9
+end
+if $?nodmax = 0
+  let dmax = 5.75e-9
 end
 .include ../../benches/lib/carry_dnl.ctl
 .endc
