@@ -1,19 +1,30 @@
 #!/usr/bin/env python3
 """davit-delay model: the locked code's error, split into its sources, and the loop law.
 
-Units: times in ps, codes as integers 0..127. The line is the path difference a - b at the
-arbiter (delayed reference minus sense) against the code, with the sense edge held; it grows
-with the code. One LSB is the line's mean step at the corner:
-    LSB = (line(127) - line(0)) / 127
+Units: times in ps, codes as integers 0..127. The line is the delay d(c) from the
+reference receiver's output rp to the arbiter's input a (the eight stages and their output
+stage) with the override at code c; it grows with the code. One LSB is the line's mean
+step at the corner:
+    LSB = (d(127) - d(0)) / 127
+
+The path difference at the arbiter, with the sense channel's sensor delay t_s, from the
+block runs alone (each path measured from the bench clock's zero crossing):
+    a - b = p(c) - t_s,   p(c) = r_ref + d(c) - (r_sense + w)
+r_ref, r_sense  each receiver's delay at its own amplitude (reference 200 mV, sense 100 mV
+                peak, behind the bench's 50 ohm), source crossing to its output edge
+w               the sense path: the twin stage and its output stage, sp to b
+Nothing of it comes from a run of the loop.
 
 The loop law (rtl/davit_logic.sv). At update n the arbiter sees
-    e_n = t_a - t_b = line(c_n) - t_b + e_off + e_jit,n + e_rip,n
-and decides late_n = 1 when e_n > 0 (reference edge later). The code then moves
+    e_n = a - b + e_off + e_jit,n + e_rip,n
+(folded into one period, -T/2 .. T/2, T = 6250 ps: the arbiter sees only which edge
+comes first) and decides late_n = 1 when e_n > 0 (reference edge later). The code moves
     c_{n+1} = sat(c_n + 1 - 2 late_{n-L})
 with L = 0 in the built logic (zero update latency; L = 1 is review R2's case). sat holds
 0 and 127; the eighth update in a row that pushes against a rail loads 64 instead. The
 preset is 64. The error terms:
-    e_off    static: receiver-pair skew, arbiter offset, amplitude-to-delay (ps)
+    e_off    static: the arbiter's own offset (nominal), receiver-pair skew, arbiter offset
+             under mismatch, amplitude-to-delay (ps)
     e_jit,n  Gaussian, one independent draw per decision (ps rms, fixed seed)
     e_rip,n  the supply ripple: a 10 MHz square against the 20 MHz update rate changes sign
              from one update to the next, e_rip,n = (-1)^n * slope * ripple_pp / 2
@@ -25,6 +36,10 @@ The budget terms, each in LSB:
     jitter         sqrt(sum_i sigma_i^2): an estimate from .noise at the operating point,
                    since ngspice has no periodic noise analysis and its devices are silent
                    in transient
+
+The model against the transistors: at each of two sensor delays (the bench's, near codes
+30 and 100) the model's noise-free mean locked code, c_lo + 1/2 of its two-code cycle,
+against the mean of the transistors' last four codes.
 
 Command line (from the project's root):
     python3 -m model.davit_model FILE
@@ -62,12 +77,43 @@ JITTER_NOTE = ("err_jitter_est_lsb is an estimate from .noise at the operating p
                "(ngspice has no periodic noise analysis and its devices are silent in "
                "transient)")
 
-LINE_CODES = (0, 1, 2, 4, 8, 16, 32, 63, 64, 127)
-INPUT_KEYS = tuple(f"line_ps_c{c}" for c in LINE_CODES) + (
-    "target_code_ps",
-    "cal_code",
-    "line_ps_cal",
+PERIOD_PS = 6250.0          # the bench clock, 160 MHz
+
+# The line's table: measured at code 0, at the low bits' codes 1, 2, 4 and every eighth
+# code, 8 .. 120; each other code from the eighth below it and the low bits' weights
+# (line_table). 63, 95 and 127 are measured beside it and check it (table_check_lsb).
+GRID_STEP = 8
+LOW_BIT_CODES = (1, 2, 4)
+TABLE_CODES = (0,) + LOW_BIT_CODES + tuple(range(GRID_STEP, CODE_MAX, GRID_STEP))
+CHECK_CODES = (63, 95, 127)
+LINE_CODES = tuple(sorted(TABLE_CODES + CHECK_CODES))
+
+# The transistors' lock at each sensor delay (model/blocks.py, lock_deck): the override
+# holds LOCK_BELOW codes below the model's c_lo, is released, and LOCK_UPDATES updates
+# follow; the figure is the mean of the last LOCK_AVERAGED. The walk climbs one code an
+# update until it meets the transistors' cycle t, t + 1: with t up to c_lo + 2 it is in
+# the cycle by update 5, so updates 5 .. 8 average to t + 1/2 (a model two codes off still
+# reads two codes off, and fails the row). Each update of the whole top costs about
+# 0.45 min of CPU at ss_cold: the two locks are the model bench's longest runs.
+LOCK_BELOW = 3
+LOCK_UPDATES = 8
+LOCK_AVERAGED = 4
+# the called-for code must leave the walk clear of the rails (and their reload to 64)
+LOCK_CODE_MIN = LOCK_BELOW + 4
+LOCK_CODE_MAX = CODE_MAX - 8
+TARGETS = ("lo", "hi")
+
+PREDICT_KEYS = tuple(f"line_ps_c{c}" for c in LINE_CODES) + (
+    "rx_ref_ps",
+    "rx_sense_ps",
+    "twin_ps",
     "offset_nominal_ps",
+    "sensor_lo_ps",
+    "sensor_hi_ps",
+)
+INPUT_KEYS = PREDICT_KEYS + (
+    "transistor_code_lo",
+    "transistor_code_hi",
     "rx_skew_sigma_ps",
     "pd_offset_sigma_ps",
     "ampm_ps",
@@ -76,7 +122,6 @@ INPUT_KEYS = tuple(f"line_ps_c{c}" for c in LINE_CODES) + (
     "range_mv",
     "jitter_ref_path_ps",
     "jitter_sense_path_ps",
-    "transistor_mean_code",
 )
 OUTPUT_KEYS = (
     "lsb_ps",
@@ -89,12 +134,17 @@ OUTPUT_KEYS = (
     "err_supply_static_lsb",
     "err_supply_ripple_lsb",
     "err_jitter_est_lsb",
-    "model_mean_code",
-    "model_mean_code_table",
-    "table_error_cal_lsb",
+    "model_code_lo",
+    "model_code_hi",
+    "model_crossing_lo",
+    "model_crossing_hi",
+    "agreement_lo_lsb",
+    "agreement_hi_lsb",
+    "agreement_lsb",
+    "code_sigma_lo_lsb",
+    "code_sigma_hi_lsb",
     "code_sigma_lsb",
     "code_sigma_ripple_lsb",
-    "agreement_lsb",
 )
 
 
@@ -145,32 +195,28 @@ def _table(table_ps):
 
 # ---- the line -----------------------------------------------------------------------------
 
-def delay_table(d0_ps, bit_weights_ps):
-    """The line at every code by superposition of the bits:
-        d(c) = d0 + sum_k b_k(c) w_k,   b_k(c) = bit k of c, k = 0..6
-    Returns an array of 128 delays (ps)."""
-    d0 = _finite(d0_ps, "d0_ps")
-    w = np.asarray(bit_weights_ps, dtype=float)
-    if w.shape != (N_BITS,):
-        raise ValueError(f"bit_weights_ps: {N_BITS} weights needed, got shape {w.shape}")
-    if not np.all(np.isfinite(w)):
-        raise ValueError("bit_weights_ps: a weight is not finite")
-    codes = np.arange(N_CODES)
-    bits = (codes[:, None] >> np.arange(N_BITS)[None, :]) & 1
-    return d0 + bits @ w
-
-
-def bit_weights_from_codes(delays_by_code):
-    """d0 and the bit weights from the line measured at codes 0 and 2^k:
-        d0 = d(0),   w_k = d(2^k) - d(0),   k = 0..6
-    delays_by_code: {code: ps}; codes 0, 1, 2, 4, 8, 16, 32, 64 are needed, others are
-    left for table_check_lsb. Returns (d0, w[7])."""
-    missing = [c for c in (0,) + BIT_CODES if c not in delays_by_code]
+def line_table(delays_by_code):
+    """The line at every code from its delays measured at code 0, the low bits' codes
+    1, 2, 4 and every eighth code 8 .. 120 (TABLE_CODES):
+        d(8m + r) = d(8m) + sum_k b_k(r) w_k,   w_k = d(2^k) - d(0),   k = 0, 1, 2
+    (b_k(r) is bit k of r). At the measured codes the table is the measurement; between
+    them each low bit adds its weight from code 0. Codes not in TABLE_CODES (the checks
+    63, 95, 127) are left for table_check_lsb. Returns an array of 128 delays (ps)."""
+    missing = [c for c in TABLE_CODES if c not in delays_by_code]
     if missing:
         raise ValueError(f"delays_by_code: no delay at code(s) {missing}")
-    d0 = _finite(delays_by_code[0], "delay at code 0")
-    w = np.array([_finite(delays_by_code[c], f"delay at code {c}") - d0 for c in BIT_CODES])
-    return d0, w
+    d = {c: _finite(delays_by_code[c], f"delay at code {c}") for c in TABLE_CODES}
+    grid = (0,) + TABLE_CODES[1 + len(LOW_BIT_CODES):]
+    for lo, hi in zip(grid, grid[1:]):
+        if d[hi] <= d[lo]:
+            raise ValueError(f"the line does not grow from code {lo} ({d[lo]} ps) to "
+                             f"code {hi} ({d[hi]} ps)")
+    weights = [d[c] - d[0] for c in LOW_BIT_CODES]
+    table = np.empty(N_CODES)
+    for code in range(N_CODES):
+        base = code - code % GRID_STEP
+        table[code] = d[base] + sum(w for k, w in enumerate(weights) if (code >> k) & 1)
+    return table
 
 
 def lsb_ps(line):
@@ -189,23 +235,12 @@ def lsb_ps(line):
     return (d127 - d0) / CODE_MAX
 
 
-def anchored_table(table, cal_code, line_cal_ps):
-    """The table moved onto a measured code: the bit weights' sum misses the line by their
-    interaction (each weight is measured alone, from code 0), so the table is shifted to
-    pass through the delay measured at the calibration code, the code next to the lock:
-        d_a(c) = d(c) + (line(c_cal) - d(c_cal))"""
-    table = _table(table)
-    code = _count(cal_code, "cal_code", 0)
-    if code > CODE_MAX:
-        raise ValueError(f"cal_code: {code} is not a code 0..127")
-    return table + (_finite(line_cal_ps, "line_ps_cal") - table[code])
-
-
 def table_check_lsb(table, delays_by_code):
     """The table's error at each measured code, in LSB of the measured line:
         err(c) = (table(c) - d_meas(c)) / LSB_meas
-    Codes 0 and 2^k read zero by construction; 63 and 127 test the superposition. Returns
-    the signed error of largest magnitude (the first such code on a tie)."""
+    The table's own codes read zero by construction; 63, 95 and 127 test the low bits'
+    superposition on the eighth below them. Returns the signed error of largest magnitude
+    (the first such code on a tie)."""
     table = _table(table)
     lsb = lsb_ps(delays_by_code)
     worst = 0.0
@@ -217,6 +252,46 @@ def table_check_lsb(table, delays_by_code):
         if abs(err) > abs(worst):
             worst = err
     return float(worst)
+
+
+def path_table(line, rx_ref_ps, rx_sense_ps, twin_ps):
+    """a - b at the arbiter with the sensor at zero delay, at every code:
+        p(c) = r_ref + d(c) - (r_sense + w)
+    line: the 128-entry table d(c); r_ref, r_sense each receiver's delay from the bench
+    clock's crossing at its amplitude; w the sense path from sp to b."""
+    line = _table(line)
+    return line + (_finite(rx_ref_ps, "rx_ref_ps")
+                   - _finite(rx_sense_ps, "rx_sense_ps") - _finite(twin_ps, "twin_ps"))
+
+
+def fold_sensor(path_ps, sensor_ps, period_ps=PERIOD_PS):
+    """The sensor delay as the arbiter sees it: the arbiter compares edges inside one
+    period, so t_s and t_s + k T are the same sensor. Returns t_b = t_s + k T with the
+    whole k that puts p(c) - t_b inside -T/2 .. T/2 at the line's middle (p(0) and
+    p(127) averaged); raises when p(c) - t_b leaves -T/2 .. T/2 anywhere on the line
+    (a second lock, false, inside the span)."""
+    path = _table(path_ps)
+    t_s = _finite(sensor_ps, "sensor delay")
+    period = _positive(period_ps, "period_ps")
+    middle = 0.5 * (path[0] + path[CODE_MAX])
+    t_b = t_s + period * round((middle - t_s) / period)
+    e = path - t_b
+    if e.min() <= -period / 2 or e.max() >= period / 2:
+        raise ValueError(f"a - b spans {e.min():.1f} to {e.max():.1f} ps against the sensor "
+                         f"delay {t_s} ps: more than half a period each side")
+    return float(t_b)
+
+
+def crossing_code(table_ps, t_b_ps, offset_ps=0.0):
+    """Where e(c) = table(c) - t_b + offset crosses zero between the codes of the lock's
+    two-code cycle (predicted_lock_code: e(c_lo) <= 0 < e(c_lo + 1)), by straight-line
+    interpolation:
+        c* = c_lo + (0 - e(c_lo)) / (e(c_lo + 1) - e(c_lo))
+    A figure beside the lock (c_lo + 1/2), not the loop's mean."""
+    table = _table(table_ps)
+    c_lo = int(predicted_lock_code(table, t_b_ps, offset_ps) - 0.5)
+    e = table - _finite(t_b_ps, "t_b_ps") + _finite(offset_ps, "offset_ps")
+    return float(c_lo + (0.0 - e[c_lo]) / (e[c_lo + 1] - e[c_lo]))
 
 
 # ---- the budget terms ---------------------------------------------------------------------
@@ -350,98 +425,109 @@ def code_sigma_lsb(table_ps, t_b_ps, offset_ps=0.0, jitter_ps=0.0, ripple_ps=0.0
     return locked_stats(codes, skip)[1]
 
 
-# ---- the entry point ---------------------------------------------------------------------
+# ---- the entry points --------------------------------------------------------------------
 
-def evaluate(figures, seed=SEED):
-    """The model's figures at one corner from its block runs.
-
-    Inputs (every key of INPUT_KEYS, each a finite number; a missing, unknown, non-finite or
-    non-numeric one raises ValueError naming it):
-      line_ps_cN       a - b at the arbiter (ps) with the override at code N and the sense
-                       edge held as in the block run, N in 0, 2^k, 63, 127; grows with N
-      cal_code, line_ps_cal   the calibration code (the loop bench's, where the sensor is
-                       set) and a - b measured there in the same block run: the table is
-                       anchored there (anchored_table)
-      target_code_ps   how much later the sensor puts the sense edge than that run did: in
-                       use the arbiter sees e(c) = line(c) - target_code_ps + e_off + e_jit
-                       + e_rip, and the noise-free loop locks where line(c) + e_off crosses
-                       target_code_ps (run_loop with t_b = target_code_ps)
-      offset_nominal_ps   the nominal circuit's own static offset in e (the arbiter's
-                       offset with no mismatch: it decides late when a - b > -offset_pd,
-                       so e_off,nom = +offset_pd); in every run below
-      rx_skew_sigma_ps, pd_offset_sigma_ps   mismatch sigmas of receiver-pair skew and
-                       arbiter offset; ampm_ps the shift of a - b with the sense amplitude
-      slope_ps_per_mv  supply slope of a - b; ripple_pp_mv the square's peak to peak;
-                       range_mv the supply range of the static row
-      jitter_ref_path_ps, jitter_sense_path_ps   rms jitter of each path, from .noise
-      transistor_mean_code   the mean locked code of the transistor loop at this corner
-
-    The line: d0 and the bit weights from codes 0 and 2^k (delay_table), checked against
-    the measured 63 and 127 (table_check_lsb), then anchored at the calibration code
-    (anchored_table); table_error_cal_lsb is the bit-weight table's own error there, and
-    model_mean_code_table the mean that the table alone, not anchored, gives. LSB from
-    the measured codes 0 and 127.
-
-    The loop: N_UPDATES (200,000) updates from the predicted code, the first SKIP (100) left
-    out, seed fixed, jitter = sqrt(jitter_ref^2 + jitter_sense^2) per decision,
-    ripple = slope * ripple_pp / 2 alternating by update.
-      code_sigma_lsb   the locked code's sigma on a quiet supply: dither and jitter, with
-                       the static offset at its one-sigma value, e_off = e_off,nom +
-                       (sqrt(sigma_rx^2 + sigma_pd^2) + |ampm|), the sigmas and ampm in ps
-                       (err_skew_lsb * LSB). The specification's row: the locked code's
-                       standard deviation with the dither included
-      code_sigma_ripple_lsb   the same with the supply ripple's square added (the ripple
-                       row's stress, 50 mV pp at 10 MHz): printed beside the row
-      model_mean_code  the run with jitter and the nominal offset only: the transistor loop
-                       has no mismatch, holds its amplitudes and a quiet supply, so no other
-                       term is in the figure it is held against
-      agreement_lsb    |model_mean_code - transistor_mean_code|
-    err_jitter_est_lsb is an estimate from .noise at the operating point (ngspice has no
-    periodic noise analysis and its devices are silent in transient).
-    Returns a dict of OUTPUT_KEYS, each a float."""
+def _checked(figures, keys):
+    """figures as a dict of finite floats over keys; an unknown, missing, non-finite or
+    non-numeric input raises ValueError naming it."""
     if not isinstance(figures, dict):
         raise ValueError(f"figures: a dict of inputs is needed, got {type(figures).__name__}")
     unknown = sorted(set(figures) - set(INPUT_KEYS))
     if unknown:
         raise ValueError(f"unknown input(s): {', '.join(map(str, unknown))}")
-    for key in INPUT_KEYS:
+    for key in keys:
         if key not in figures:
             raise ValueError(f"{key}: missing")
-    f = {key: _finite(figures[key], key) for key in INPUT_KEYS}
+    return {key: _finite(figures[key], key) for key in keys}
 
+
+def line_model(figures):
+    """The line's table and the path difference from the block runs (PREDICT_KEYS):
+    line_table from the measured codes, its check at 63, 95, 127, the LSB from the
+    measured 0 and 127, and path_table. Returns (path[128], lsb, table_check)."""
+    f = _checked(figures, PREDICT_KEYS)
     measured = {c: f[f"line_ps_c{c}"] for c in LINE_CODES}
     lsb = lsb_ps(measured)
-    bits = delay_table(*bit_weights_from_codes(measured))
-    check = table_check_lsb(bits, measured)
-    cal = f["cal_code"]
-    if cal != int(cal):
-        raise ValueError(f"cal_code: {cal} is not a whole code")
-    cal = int(cal)
-    table = anchored_table(bits, cal, f["line_ps_cal"])
-    table_error_cal = (bits[cal] - f["line_ps_cal"]) / lsb
+    table = line_table(measured)
+    check = table_check_lsb(table, measured)
+    path = path_table(table, f["rx_ref_ps"], f["rx_sense_ps"], f["twin_ps"])
+    return path, lsb, check
+
+
+def predict_locks(figures):
+    """The model's lock at each of the bench's two sensor delays, from the block runs
+    alone (PREDICT_KEYS; nothing from a run of the loop). For target lo and hi:
+      t_b          fold_sensor(p, sensor delay)
+      model_code   the noise-free mean locked code with the arbiter's nominal offset,
+                   c_lo + 1/2 (predicted_lock_code): the transistor loop in ngspice has no
+                   noise, no mismatch and a quiet supply
+      crossing     crossing_code, the interpolated zero of e (not a row)
+      start_code   c_lo - LOCK_BELOW, where the bench's override holds the transistors
+    A called-for code outside LOCK_CODE_MIN .. LOCK_CODE_MAX raises: the bench's walk
+    would reach a rail. Returns {target: {t_b, model_code, crossing, start_code}}."""
+    f = _checked(figures, PREDICT_KEYS)
+    path, _, _ = line_model(figures)
+    out = {}
+    for target in TARGETS:
+        t_b = fold_sensor(path, f[f"sensor_{target}_ps"])
+        code = predicted_lock_code(path, t_b, f["offset_nominal_ps"])
+        if not LOCK_CODE_MIN <= code <= LOCK_CODE_MAX:
+            raise ValueError(f"sensor_{target}_ps: the model's lock {code} is outside "
+                             f"{LOCK_CODE_MIN} .. {LOCK_CODE_MAX}, too near a rail for the "
+                             "bench's walk")
+        out[target] = {"t_b": t_b, "model_code": code,
+                       "crossing": crossing_code(path, t_b, f["offset_nominal_ps"]),
+                       "start_code": int(code - 0.5) - LOCK_BELOW}
+    return out
+
+
+def evaluate(figures, seed=SEED):
+    """The model's figures at one corner from its block runs and the transistors' locks.
+
+    Inputs (every key of INPUT_KEYS, each a finite number; a missing, unknown, non-finite or
+    non-numeric one raises ValueError naming it):
+      line_ps_cN       the line rp to a (ps) with the override at code N, N in LINE_CODES;
+                       grows with N
+      rx_ref_ps, rx_sense_ps, twin_ps   the receivers' delays at their amplitudes and the
+                       sense path (path_table)
+      offset_nominal_ps   the nominal arbiter's own static offset in e (it decides late
+                       when a - b > -offset_pd, so e_off,nom = +offset_pd)
+      sensor_lo_ps, sensor_hi_ps   the bench's two sensor delays (constants of the bench)
+      transistor_code_lo, transistor_code_hi   the transistors' mean locked code at each
+      rx_skew_sigma_ps, pd_offset_sigma_ps   mismatch sigmas of receiver-pair skew and
+                       arbiter offset; ampm_ps the shift of a - b with the sense amplitude
+      slope_ps_per_mv  supply slope of a - b; ripple_pp_mv the square's peak to peak;
+                       range_mv the supply range of the static row
+      jitter_ref_path_ps, jitter_sense_path_ps   rms jitter of each path, from .noise
+
+    The line: line_table, checked at 63, 95 and 127 (table_check_lsb); LSB from the
+    measured codes 0 and 127. The lock: predict_locks at each sensor delay.
+      agreement_T_lsb  |model_code_T - transistor_code_T|, T = lo, hi
+      agreement_lsb    the larger of the two (the row)
+    The loop: N_UPDATES (200,000) updates from the predicted code, the first SKIP (100) left
+    out, seed fixed, jitter = sqrt(jitter_ref^2 + jitter_sense^2) per decision,
+    ripple = slope * ripple_pp / 2 alternating by update.
+      code_sigma_T_lsb  the locked code's sigma at sensor delay T on a quiet supply: dither
+                       and jitter, with the static offset at its one-sigma value, e_off =
+                       e_off,nom + (sqrt(sigma_rx^2 + sigma_pd^2) + |ampm|), the sigmas and
+                       ampm in ps (err_skew_lsb * LSB)
+      code_sigma_lsb   the larger of the two (the specification's row: the locked code's
+                       standard deviation with the dither included)
+      code_sigma_ripple_lsb   the larger of the two with the supply ripple's square added
+                       (the ripple row's stress, 50 mV pp at 10 MHz): printed beside the row
+    err_jitter_est_lsb is an estimate from .noise at the operating point (ngspice has no
+    periodic noise analysis and its devices are silent in transient).
+    Returns a dict of OUTPUT_KEYS, each a float."""
+    f = _checked(figures, INPUT_KEYS)
+    path, lsb, check = line_model(figures)
+    locks = predict_locks(figures)
 
     skew = skew_term_lsb(f["rx_skew_sigma_ps"], f["pd_offset_sigma_ps"], f["ampm_ps"], lsb)
     supply = supply_terms_lsb(f["slope_ps_per_mv"], f["ripple_pp_mv"], f["range_mv"], lsb)
     jitter_lsb = jitter_term_lsb([f["jitter_ref_path_ps"], f["jitter_sense_path_ps"]], lsb)
-
-    t_b = f["target_code_ps"]
     jitter_ps = math.hypot(f["jitter_ref_path_ps"], f["jitter_sense_path_ps"])
     ripple_ps = f["slope_ps_per_mv"] * f["ripple_pp_mv"] / 2.0
-    nominal = f["offset_nominal_ps"]
-    offset_ps = nominal + skew["total"] * lsb
-    sigma = code_sigma_lsb(table, t_b, offset_ps=offset_ps, jitter_ps=jitter_ps, seed=seed)
-    sigma_ripple = code_sigma_lsb(table, t_b, offset_ps=offset_ps, jitter_ps=jitter_ps,
-                                  ripple_ps=ripple_ps, seed=seed)
-    def mean_code(tab):
-        start = int(predicted_lock_code(tab, t_b, nominal) - 0.5)
-        return locked_stats(run_loop(tab, t_b, N_UPDATES, start_code=start,
-                                     offset_ps=nominal, jitter_ps=jitter_ps, seed=seed),
-                            SKIP)[0]
-    mean = mean_code(table)
-    mean_table = mean_code(bits)
-    transistor = f["transistor_mean_code"]
-    if not 0 <= transistor <= CODE_MAX:
-        raise ValueError(f"transistor_mean_code: {transistor} is not a code 0..127")
+    offset_ps = f["offset_nominal_ps"] + skew["total"] * lsb
 
     out = {
         "lsb_ps": lsb,
@@ -454,13 +540,24 @@ def evaluate(figures, seed=SEED):
         "err_supply_static_lsb": supply["static"],
         "err_supply_ripple_lsb": supply["ripple"],
         "err_jitter_est_lsb": jitter_lsb,
-        "model_mean_code": mean,
-        "model_mean_code_table": mean_table,
-        "table_error_cal_lsb": table_error_cal,
-        "code_sigma_lsb": sigma,
-        "code_sigma_ripple_lsb": sigma_ripple,
-        "agreement_lsb": abs(mean - transistor),
     }
+    ripple_sigmas = []
+    for target in TARGETS:
+        lock = locks[target]
+        transistor = f[f"transistor_code_{target}"]
+        if not 0 <= transistor <= CODE_MAX:
+            raise ValueError(f"transistor_code_{target}: {transistor} is not a code 0..127")
+        out[f"model_code_{target}"] = lock["model_code"]
+        out[f"model_crossing_{target}"] = lock["crossing"]
+        out[f"agreement_{target}_lsb"] = abs(lock["model_code"] - transistor)
+        out[f"code_sigma_{target}_lsb"] = code_sigma_lsb(
+            path, lock["t_b"], offset_ps=offset_ps, jitter_ps=jitter_ps, seed=seed)
+        ripple_sigmas.append(code_sigma_lsb(path, lock["t_b"], offset_ps=offset_ps,
+                                            jitter_ps=jitter_ps, ripple_ps=ripple_ps,
+                                            seed=seed))
+    out["agreement_lsb"] = max(out["agreement_lo_lsb"], out["agreement_hi_lsb"])
+    out["code_sigma_lsb"] = max(out["code_sigma_lo_lsb"], out["code_sigma_hi_lsb"])
+    out["code_sigma_ripple_lsb"] = max(ripple_sigmas)
     return {key: float(out[key]) for key in OUTPUT_KEYS}
 
 

@@ -1,21 +1,27 @@
-"""Bench `model`: the block runs at this corner, then the model of the loop.
+"""Bench `model`: the block runs at this corner, the model of the loop, and the
+transistors' locks that it is held against.
 
 Run by signoff as a command bench (signoff/davit.toml), once a corner, from the project's
-root, with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. The block
-runs (model/blocks.py) are made here, at this corner and on this circuit; nothing is read
-from another bench's files. Four ngspice runs at most at once, one thread each.
+root, with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_CORNER
+set. The block runs (model/blocks.py) are made here, at this corner and on this circuit;
+nothing is read from another bench's files. Four ngspice runs at most at once, one thread
+each: first the four line runs (the blocks alone), whose table with the arbiter's offset
+gives the model's lock at the bench's two sensor delays (SENSOR_PS); then the two locks of
+the whole top, each from LOCK_BELOW codes under the model's code, beside the other block
+runs (supply, amplitude, noise, mismatch).
 
 Prints, as `name = number`: the model's figures (model/davit_model.py: code_sigma_lsb,
-agreement_lsb, each error term in LSB, the model's and the transistors' mean code) and
-the block figures that went into them. The jitter figures are estimates from .noise at an
-operating point: ngspice has no periodic noise analysis and its devices are silent in
-transient (their names end in _est). Exits non-zero when a run fails or a figure is
-missing.
+agreement_lsb, each error term in LSB, the model's and the transistors' codes at both
+sensor delays) and the block figures that went into them. The jitter figures are estimates
+from .noise at an operating point: ngspice has no periodic noise analysis and its devices
+are silent in transient (their names end in _est). Exits non-zero when a run fails, a
+figure is missing, or a lock is refused (still walking, or not released from its start).
 """
 from __future__ import annotations
 
 import math
 import os
+import resource
 import statistics
 import sys
 import time
@@ -32,12 +38,24 @@ from model import davit_model as dm  # noqa: E402
 # the 20-sample figures at typical; here the samples feed the error budget at each corner.
 N_SKEW = 8
 N_PD = 8
-TSENSE0_S = 1.4e-9        # benches/lib/bench_sources.inc's sensor delay
 RIPPLE_PP_MV = 50.0       # the specification's ripple row
 RANGE_MV = 240.0          # 1.08 to 1.32 V
 N_STAGES_REF = 8          # stages on the reference path (the twin is one)
 SOURCE_PK_REF_V = 0.4     # the bench source behind 50 ohm: 200 mV peak at the reference pin
 SOURCE_PK_SENSE_V = 0.2   # 100 mV peak at the sense pin
+
+# The bench's two sensor delays at each corner (ps): the SAW line's delay in
+# lib/bench_sources.inc, fixed here, not calibrated on the transistors. Each calls for a
+# code near 30 and near 100 at its corner (chosen from the model's own line runs,
+# SENSOR_NOTE); the transistors lock at it from LOCK_BELOW codes under the model's code.
+SENSOR_NOTE = ("line runs of this bench, extracted line, 2026-12-23: codes 30.5 and 100.5 "
+               "called for 1880 / 3192 ps at tt, 2044 / 3659 ps at ss_cold, 1742 / 2778 ps "
+               "at ff_hot")
+SENSOR_PS = {
+    "tt": (1880.0, 3190.0),
+    "ss_cold": (2040.0, 3660.0),
+    "ff_hot": (1740.0, 2780.0),
+}
 
 
 def log(msg: str) -> None:
@@ -54,18 +72,6 @@ def env(name: str) -> str:
 def supply_step_mv(vdd: float) -> float:
     """A 25 mV step into the supply range (1.08 to 1.32 V) from the corner's vdd."""
     return -25.0 if vdd > 1.3 else 25.0
-
-
-def sensor_delay_s(ab_cal_ps: float, period_s: float = blocks.PERIOD_NS * 1e-9) -> float:
-    """The sensor delay that puts b's edge on a's at the calibration code, as
-    benches/lib/calibrate_code.ctl sets it: tsense1 = tsense0 + (a - b), folded by one
-    period into 0.1 ns .. period + 0.1 ns."""
-    t = TSENSE0_S + ab_cal_ps * 1e-12
-    if t < 0.1e-9:
-        t += period_s
-    if t > period_s + 0.1e-9:
-        t -= period_s
-    return t
 
 
 def jitter_estimates(rx_onoise_v: float, rx_gain: float, stage_onoise_v: float,
@@ -98,22 +104,34 @@ def jitter_estimates(rx_onoise_v: float, rx_gain: float, stage_onoise_v: float,
     }
 
 
+def sensor_delays_ps(corner: str) -> tuple[float, float]:
+    """The bench's two sensor delays at this corner (SENSOR_PS)."""
+    if corner not in SENSOR_PS:
+        raise blocks.RunError(f"corner {corner}: the model bench has no sensor delays there "
+                              f"(it has {', '.join(SENSOR_PS)})")
+    return SENSOR_PS[corner]
+
+
 def main() -> int:
     folder = Path(env("SIGNOFF_DIR"))
     header = Path(env("SIGNOFF_HEADER")).read_text()
     netlist = env("SIGNOFF_NETLIST")
     vdd = float(env("SIGNOFF_VDD"))
+    sensor_lo, sensor_hi = sensor_delays_ps(env("SIGNOFF_CORNER"))
     folder.mkdir(parents=True, exist_ok=True)
     blocks.prepare(folder)
     netlist_text = Path(netlist).read_text()
 
-    def run(name, deck, hdr=header):
+    def run(name, deck, hdr=header, text_only=False):
         title, body, names = deck
         text = blocks.compose(title, hdr, netlist, body)
         t0 = time.monotonic()
-        figs = blocks.run_deck(folder, name, text, names)
+        if text_only:
+            out = blocks.run_text(folder, name, text)
+        else:
+            out = blocks.run_deck(folder, name, text, names)
         log(f"run {name}: {time.monotonic() - t0:.0f} s")
-        return figs
+        return out
 
     dvdd_mv = supply_step_mv(vdd)
 
@@ -121,58 +139,80 @@ def main() -> int:
     pd_title = "model pd: " + pd_deck.read_text().splitlines()[0]
     pd_body = blocks.body_lines(pd_deck)
 
-    # Four lanes, one ngspice run each at a time. The transistors' lock starts from the
-    # called-for code (its own calibration, as the loop bench), not from the model's
-    # prediction: waiting for the table run would put the two longest runs in series.
-    def lane_lock():
-        return run("lock", blocks.lock_deck())
-
     # the schematic line brings dcdl_stage with it; the extracted one is flat
     own = ".subckt dcdl_stage " not in netlist_text.lower()
 
-    def lane_line():
-        line = run("line", blocks.line_deck())
-        stage = run("stage_noise", blocks.stage_noise_deck(line["tap_cm_v"], own))
-        return line, stage
+    # Four lanes, one ngspice run each at a time. The locks need the model's prediction
+    # (their start codes), which needs the line runs and the arbiter's nominal offset: the
+    # four line runs go first, side by side (the arbiter's before the first), then the two
+    # locks, then the aux and skew lanes as lanes come free.
+    def line_run(name, first=None):
+        first_out = first() if first else None
+        codes = blocks.LINE_RUNS[name]
+        figs = run(name, blocks.line_deck(codes))
+        return figs, blocks.path_terms(figs, len(codes)), first_out
+
+    pool = ThreadPoolExecutor(max_workers=4)
+    pd_nom = lambda: run("pd_nom", (pd_title, pd_body, ["pd_offset_ps"]))  # noqa: E731
+    f_line = {name: pool.submit(line_run, name, pd_nom if k == 0 else None)
+              for k, name in enumerate(blocks.LINE_RUNS)}
+
+    def prediction():
+        runs = {name: f.result() for name, f in f_line.items()}
+        codes, join = blocks.line_codes({name: figs for name, (figs, _, _) in runs.items()})
+        figures = {f"line_ps_c{c}": codes[c] for c in dm.LINE_CODES}
+        figures.update(blocks.mean_terms([terms for _, terms, _ in runs.values()],
+                                         blocks.lsb_of(codes)))
+        pd_first = next(first for _, _, first in runs.values() if first is not None)
+        figures["offset_nominal_ps"] = pd_first["pd_offset_ps"]
+        figures["sensor_lo_ps"] = sensor_lo
+        figures["sensor_hi_ps"] = sensor_hi
+        tap = dict(next(figs for figs, _, _ in runs.values() if "tap_cm_v" in figs))
+        tap["line_join_lsb"] = join
+        return figures, dm.predict_locks(figures), tap
+
+    def lane_lock(target):
+        _, locks, _ = prediction()
+        start = locks[target]["start_code"]
+        sensor = sensor_lo if target == "lo" else sensor_hi
+        text = run(f"lock_{target}", blocks.lock_deck(sensor, start, dm.LOCK_UPDATES),
+                   text_only=True)
+        codes = blocks.read_updates(text, dm.LOCK_UPDATES)
+        return codes, blocks.lock_figure(codes, start, dm.LOCK_AVERAGED)
 
     def lane_aux():
         aux = {}
         for case in blocks.AUX_CASES:
             aux.update(run(f"aux_{case}", blocks.aux_deck(case, dvdd_mv)))
         rxn = run("rx_noise", blocks.rx_noise_deck())
-        pd_nom = run("pd_nom", (pd_title, pd_body, ["pd_offset_ps"]))["pd_offset_ps"]
         pd = [run(f"pd_s{s}", (pd_title, pd_body, ["pd_offset_ps"]),
                   blocks.mismatch_header(header, s))["pd_offset_ps"]
               for s in range(1, N_PD + 1)]
-        return aux, rxn, pd_nom, pd
+        _, _, tap = prediction()
+        stage = run("stage_noise", blocks.stage_noise_deck(tap["tap_cm_v"], own))
+        return aux, rxn, pd, stage
 
     def lane_skew():
         return [run(f"skew_s{s}", blocks.skew_deck(own),
                     blocks.mismatch_header(header, s))["skew_ps"]
                 for s in range(1, N_SKEW + 1)]
 
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        f_lock = pool.submit(lane_lock)
-        f_line = pool.submit(lane_line)
-        f_aux = pool.submit(lane_aux)
-        f_skew = pool.submit(lane_skew)
-        lock = f_lock.result()
-        line, stage = f_line.result()
-        aux, rxn, pd_nom, pd = f_aux.result()
+    f_lock = {target: pool.submit(lane_lock, target) for target in dm.TARGETS}
+    f_aux = pool.submit(lane_aux)
+    f_skew = pool.submit(lane_skew)
+    try:
+        figures, locks, tap = prediction()
+        lock = {target: f_lock[target].result() for target in dm.TARGETS}
+        aux, rxn, pd, stage = f_aux.result()
         skew = f_skew.result()
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
 
     jit = jitter_estimates(rxn["rx_onoise_v"], rxn["rx_gain_160m"], stage["stage_onoise_v"],
-                           line["tap_slope_v_per_ns"])
-    ab_cal = line[f"ab_c{blocks.CAL_CODE}_ps"]
-
-    figures = {f"line_ps_c{c}": line[f"ab_c{c}_ps"] for c in blocks.TABLE_CODES}
+                           tap["tap_slope_v_per_ns"])
     figures.update({
-        # The sensor delay of the transistors' lock in the line run's frame: that run had
-        # the sensor at tsense0, the lock at tsense0 + cal_ab (its own calibration).
-        "target_code_ps": lock["cal_ab_ps"],
-        "cal_code": float(blocks.CAL_CODE),
-        "line_ps_cal": ab_cal,
-        "offset_nominal_ps": pd_nom,
+        "transistor_code_lo": lock["lo"][1],
+        "transistor_code_hi": lock["hi"][1],
         "rx_skew_sigma_ps": statistics.stdev(skew),
         "pd_offset_sigma_ps": statistics.stdev(pd),
         "ampm_ps": aux["ab_loud_ps"] - aux["ab_nom_ps"],
@@ -181,26 +221,26 @@ def main() -> int:
         "range_mv": RANGE_MV,
         "jitter_ref_path_ps": jit["jitter_ref_path_est_ps"],
         "jitter_sense_path_ps": jit["jitter_sense_path_est_ps"],
-        "transistor_mean_code": lock["lock_mean_code"],
     })
     out = dm.evaluate(figures)
 
-    shown = {
-        "cal_code": float(blocks.CAL_CODE),
-        "cal_ab_line_ps": ab_cal,
-        "cal_ab_lock_ps": lock["cal_ab_ps"],
-        "rx_skew_sigma_ps": figures["rx_skew_sigma_ps"],
-        "pd_offset_sigma_ps": figures["pd_offset_sigma_ps"],
-        "ampm_ps": figures["ampm_ps"],
-        "slope_ps_per_mv": figures["slope_ps_per_mv"],
-        **jit,
-        "transistor_mean_code": lock["lock_mean_code"],
-    }
+    shown = {key: figures[key] for key in dm.INPUT_KEYS if not key.startswith("line_ps_c")}
+    shown.update({f"line_ps_c{c}": figures[f"line_ps_c{c}"] for c in dm.CHECK_CODES})
+    shown["line_join_lsb"] = tap["line_join_lsb"]
+    for target in dm.TARGETS:
+        shown[f"lock_start_{target}"] = float(locks[target]["start_code"])
+    shown.update(jit)
     shown.update(out)
+    for target in dm.TARGETS:
+        log(f"lock {target}: sensor {figures[f'sensor_{target}_ps']:g} ps, model "
+            f"{out[f'model_code_{target}']:g} (crossing {out[f'model_crossing_{target}']:.2f}),"
+            f" transistors from {locks[target]['start_code']}: {lock[target][0]}")
     for name, value in shown.items():
         if not math.isfinite(value):
             raise blocks.RunError(f"{name} is not finite")
         print(f"{name} = {value:.6g}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"CPU of the ngspice runs: {cpu.ru_utime + cpu.ru_stime:.0f} s")
     return 0
 
 

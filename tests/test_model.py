@@ -4,12 +4,15 @@
   R2); late = 1 only for e > 0 (e = 0 raises the code); a positive offset lowers the lock by
   offset / LSB; the ripple alternates sign by update; both rails hold, and the eighth push
   reloads 64;
-- the line from bit weights on a nonlinear line typed in here (weights 17 ... 1151 ps), and
-  its check at 63 and 127, signed, with the worst in either order;
+- the line's table on a nonlinear line typed in here (every eighth code and the low bits'
+  weights), and its check at 63, 95 and 127, signed, with the worst in either order;
+- the path difference from the receivers and the twin, the sensor's fold by a period and
+  the lock's start code, with a prediction too near a rail refused;
 - each budget term from inputs of known size (skew in both orders, supply 2.0 and 0.2083
   LSB from 0.15 ps/mV, rms jitter 3-4-5);
 - evaluate() through the command line on tests/cases/model_tt.txt (every output known but
-  code_sigma, which is bracketed), and a garbled, missing, duplicate, unknown, non-finite or
+  code_sigma, which is bracketed), a table shifted by two codes either way, which must
+  fail the agreement row, and a garbled, missing, duplicate, unknown, non-finite or
   non-numeric input, each of which must end with no figure;
 - two seeds agree on code_sigma within 0.02 LSB at the loop length evaluate() uses.
 """
@@ -127,43 +130,84 @@ def test_locked_stats():
 
 # ---- the line ----------------------------------------------------------------------------
 
-def measured_line(err63_ps=0.0, err127_ps=0.0):
-    """The superposed line at 0, 2^k, 63, 64, 127, with measured 63 and 127 moved."""
-    by_code = {0: D0}
-    for k, w in enumerate(WEIGHTS):
-        by_code[1 << k] = D0 + w
-    by_code[63] = D0 + sum(WEIGHTS[:6]) + err63_ps
-    by_code[127] = D0 + sum(WEIGHTS) + err127_ps
+# A nonlinear line typed in here: every eighth code from 1000 ps, steps growing from 140 to
+# 170 ps an eighth; the low bits' weights 17, 37, 72 ps from code 0.
+GRID = {8 * m: 1000.0 + 140.0 * m + 2.0 * m * (m - 1) / 2 for m in range(16)}
+LOW = {1: 17.0, 2: 37.0, 4: 72.0}
+
+
+def measured_line(err63_ps=0.0, err95_ps=0.0, err127_ps=0.0):
+    """The line at the table's codes, and at 63, 95 and 127 with their errors added."""
+    by_code = dict(GRID)
+    by_code.update({c: GRID[0] + w for c, w in LOW.items()})
+    for code, err in ((63, err63_ps), (95, err95_ps), (127, err127_ps)):
+        by_code[code] = GRID[code - 7] + sum(LOW.values()) + err
     return by_code
 
 
-def test_table_from_bit_weights_reproduces_a_nonlinear_line():
-    d0, w = dm.bit_weights_from_codes(measured_line())
-    assert d0 == D0 and list(w) == WEIGHTS
-    table = dm.delay_table(d0, w)
-    assert table[63] == D0 + 1135.0           # 17 + 37 + 70 + 146 + 285 + 580
-    assert table[64] - table[63] == 16.0       # the carry at 64: -0.11 LSB of DNL
-    assert table[127] == D0 + 2286.0
-    assert dm.lsb_ps(table) == LSB
-    assert table[5] == D0 + 17.0 + 70.0
+def test_line_table_known_answers():
+    table = dm.line_table(measured_line())
+    for code, value in GRID.items():
+        assert table[code] == value                      # the measured codes themselves
+    assert table[5] == GRID[0] + 17.0 + 72.0            # low bits 0 and 2 on code 0
+    assert table[43] == GRID[40] + 17.0 + 37.0          # on the eighth below: 40 + 3
+    assert table[127] == GRID[120] + 126.0
+    assert table[64] - table[63] == GRID[64] - GRID[56] - 126.0   # 152 - 126 = 26 ps
 
 
-@pytest.mark.parametrize("e63, e127, want_ps", [(9.0, -4.5, -9.0), (4.5, -9.0, 9.0)])
-def test_table_check_signed_worst_in_both_orders(e63, e127, want_ps):
-    # table - measured: -e at each code; the worst by magnitude, with its sign.
-    by_code = measured_line(e63, e127)
-    table = dm.delay_table(*dm.bit_weights_from_codes(by_code))
-    lsb = (sum(WEIGHTS) + e127) / 127
+@pytest.mark.parametrize("errs, want_ps", [((9.0, 0.0, -4.5), -9.0), ((4.5, -9.0, 0.0), 9.0),
+                                           ((0.0, 4.5, 9.0), -9.0)])
+def test_table_check_signed_worst_in_any_order(errs, want_ps):
+    # table - measured: -err at each check code; the worst by magnitude, with its sign.
+    by_code = measured_line(*errs)
+    table = dm.line_table(by_code)
+    lsb = (by_code[127] - by_code[0]) / 127
     assert dm.table_check_lsb(table, by_code) == pytest.approx(want_ps / lsb, rel=1e-12)
 
 
-def test_bit_weights_need_every_bit():
+def test_line_table_needs_every_code():
     by_code = measured_line()
-    del by_code[16]
-    with pytest.raises(ValueError, match=r"\[16\]"):
-        dm.bit_weights_from_codes(by_code)
-    with pytest.raises(ValueError, match="7 weights"):
-        dm.delay_table(0.0, WEIGHTS[:6])
+    del by_code[48]
+    with pytest.raises(ValueError, match=r"\[48\]"):
+        dm.line_table(by_code)
+
+
+def test_line_that_falls_on_the_grid_fails():
+    by_code = measured_line()
+    by_code[72] = by_code[64] - 1.0      # a period slip or a broken stage reads lower
+    with pytest.raises(ValueError, match="does not grow from code 64"):
+        dm.line_table(by_code)
+
+
+def test_path_is_reference_minus_sense():
+    path = dm.path_table(LINEAR, -120.0, -100.0, 500.0)
+    assert path[0] == pytest.approx(500.0 - 520.0)
+    assert path[127] - path[0] == pytest.approx(127 * LSB)
+    # a slower reference receiver moves a later: p grows; a slower twin moves b: p falls
+    assert dm.path_table(LINEAR, -110.0, -100.0, 500.0)[0] == pytest.approx(-10.0)
+    assert dm.path_table(LINEAR, -120.0, -100.0, 510.0)[0] == pytest.approx(-30.0)
+
+
+@pytest.mark.parametrize("k", [-2, -1, 0, 1, 3])
+def test_sensor_folds_by_whole_periods(k):
+    # 500 + 18 * 30.5 = 1049 ps: the same sensor one or more periods on
+    t_b = dm.fold_sensor(LINEAR, 1049.0 + k * dm.PERIOD_PS)
+    assert t_b == pytest.approx(1049.0)
+    assert dm.predicted_lock_code(LINEAR, t_b) == 30.5
+
+
+def test_sensor_fold_refuses_a_span_past_half_a_period():
+    steep = 500.0 + 26.0 * np.arange(128)          # 3.3 ns of span: past T/2 from the middle
+    with pytest.raises(ValueError, match="half a period"):
+        dm.fold_sensor(steep, 500.0 + 26.0 * 5)
+
+
+def test_crossing_is_interpolated_inside_the_cycle():
+    # e crosses zero a quarter of a step above code 30: the cycle 30/31, the crossing 30.25
+    t_b = LINEAR[30] + LSB / 4
+    assert dm.predicted_lock_code(LINEAR, t_b) == 30.5
+    assert dm.crossing_code(LINEAR, t_b) == pytest.approx(30.25)
+    assert dm.crossing_code(LINEAR, t_b, offset_ps=LSB / 2) == pytest.approx(29.75)
 
 
 # ---- the budget terms --------------------------------------------------------------------
@@ -230,50 +274,94 @@ def test_cli_on_the_known_case():
     assert f["err_supply_static_lsb"] == pytest.approx(2.0, abs=1e-5)
     assert f["err_supply_ripple_lsb"] == pytest.approx(0.208333, abs=1e-5)
     assert f["err_jitter_est_lsb"] == pytest.approx(0.2, abs=1e-5)
-    # The crossing sits halfway between line(60) and line(61): mean 60.5, jitter or not.
-    assert f["model_mean_code"] == pytest.approx(60.5, abs=0.02)
-    assert f["agreement_lsb"] == pytest.approx(0.5, abs=0.02)
+    # The sensors sit halfway between codes 30 and 31 and between 100 and 101 (the second
+    # given a period later): the cycles 30/31 and 100/101.
+    assert f["model_code_lo"] == 30.5 and f["model_code_hi"] == 100.5
+    assert f["model_crossing_lo"] == pytest.approx(30.5, abs=1e-5)
+    assert f["model_crossing_hi"] == pytest.approx(100.5, abs=1e-5)
+    # The transistors at 30.5 and 101.5: 0 and 1; the row reads the larger.
+    assert f["agreement_lo_lsb"] == 0 and f["agreement_hi_lsb"] == 1
+    assert f["agreement_lsb"] == 1
     # Quiet: the two-code cycle and 0.2 LSB of jitter; with the ripple's 0.21 LSB square
     # on top the spread grows.
     assert 0.50 < f["code_sigma_lsb"] < 0.55
+    assert f["code_sigma_lsb"] == max(f["code_sigma_lo_lsb"], f["code_sigma_hi_lsb"])
     assert 0.55 < f["code_sigma_ripple_lsb"] < 0.7
     assert f"note: {dm.JITTER_NOTE}" in r.stdout.splitlines()
 
 
-def test_nominal_offset_moves_the_model_mean():
-    # +17 ps of the arbiter's own offset (one step at code 60 of the known line) lowers the
-    # lock by one code: the crossing moves to line(c) = -70.5 ps, between 59 and 60.
+def test_predicted_locks_and_start_codes():
+    locks = dm.predict_locks(dm.read_inputs(CASE))
+    assert locks["lo"]["model_code"] == 30.5 and locks["lo"]["start_code"] == 27
+    assert locks["hi"]["model_code"] == 100.5 and locks["hi"]["start_code"] == 97
+    assert locks["hi"]["t_b"] == pytest.approx(2289.0)
+
+
+def test_predicted_lock_needs_nothing_of_the_transistors():
     figs = dm.read_inputs(CASE)
-    figs["offset_nominal_ps"] = 17.0
-    out = dm.evaluate(figs)
-    assert out["model_mean_code"] == pytest.approx(59.5, abs=0.02)
-    figs["offset_nominal_ps"] = -17.0
-    assert dm.evaluate(figs)["model_mean_code"] == pytest.approx(61.5, abs=0.02)
+    for key in ("transistor_code_lo", "transistor_code_hi", "rx_skew_sigma_ps"):
+        del figs[key]
+    assert dm.predict_locks(figs)["lo"]["model_code"] == 30.5
 
 
-def test_table_anchored_at_the_calibration_code():
-    # a - b measured 18 ps (one LSB) above the bit weights' sum at code 60: the anchored
-    # table moves up by 18 ps and the crossing of -53.5 ps falls between 59 (-60 ps) and
-    # 60 (-44 ps): the cycle 59/60 (the case's 3.6 ps of jitter smooths it a little).
+@pytest.mark.parametrize("shift, want_lo, want_hi", [(2, 28.5, 98.5), (-2, 32.5, 102.5)])
+def test_table_shifted_by_two_codes_fails_the_row(shift, want_lo, want_hi):
+    # The line read two codes' delay long (or short) at every code: the model's locks move
+    # two codes down (up) and the agreement, against transistors on the true line, is 2
+    # or 3 LSB: over the row's 1 LSB.
     figs = dm.read_inputs(CASE)
-    figs["line_ps_cal"] = -44.0
+    figs["transistor_code_hi"] = 100.5
+    for code in dm.LINE_CODES:
+        figs[f"line_ps_c{code}"] += shift * 18.0
     out = dm.evaluate(figs)
-    assert out["table_error_cal_lsb"] == pytest.approx(-1.0, abs=1e-9)
-    assert out["model_mean_code"] == pytest.approx(59.5, abs=0.1)
-    assert out["model_mean_code_table"] == pytest.approx(60.5, abs=0.02)
-    # and 18 ps below: the cycle 61/62
-    figs["line_ps_cal"] = -80.0
-    out = dm.evaluate(figs)
-    assert out["table_error_cal_lsb"] == pytest.approx(1.0, abs=1e-9)
-    assert out["model_mean_code"] == pytest.approx(61.5, abs=0.1)
+    assert (out["model_code_lo"], out["model_code_hi"]) == (want_lo, want_hi)
+    assert out["agreement_lo_lsb"] == 2 and out["agreement_hi_lsb"] == 2
+    assert out["agreement_lsb"] > 1
+    # one code is still inside the row
+    for code in dm.LINE_CODES:
+        figs[f"line_ps_c{code}"] -= (shift / 2) * 18.0
+    assert dm.evaluate(figs)["agreement_lsb"] == 1
 
 
-@pytest.mark.parametrize("cal", [60.5, 128, -1])
-def test_calibration_code_must_be_a_code(cal):
+def test_the_larger_difference_is_the_row_in_either_order():
     figs = dm.read_inputs(CASE)
-    figs["cal_code"] = cal
-    with pytest.raises(ValueError):
-        dm.evaluate(figs)
+    figs["transistor_code_lo"], figs["transistor_code_hi"] = 32.5, 100.5
+    out = dm.evaluate(figs)
+    assert (out["agreement_lo_lsb"], out["agreement_hi_lsb"], out["agreement_lsb"]) == (2, 0, 2)
+    figs["transistor_code_lo"], figs["transistor_code_hi"] = 30.5, 103.5
+    out = dm.evaluate(figs)
+    assert (out["agreement_lo_lsb"], out["agreement_hi_lsb"], out["agreement_lsb"]) == (0, 3, 3)
+
+
+def test_nominal_offset_moves_the_model_lock():
+    # +18 ps of the arbiter's own offset (one step) lowers the lock by one code.
+    figs = dm.read_inputs(CASE)
+    figs["offset_nominal_ps"] = 18.0
+    out = dm.evaluate(figs)
+    assert (out["model_code_lo"], out["model_code_hi"]) == (29.5, 99.5)
+    figs["offset_nominal_ps"] = -18.0
+    out = dm.evaluate(figs)
+    assert (out["model_code_lo"], out["model_code_hi"]) == (31.5, 101.5)
+
+
+def test_receivers_and_twin_move_the_model_lock():
+    # the sense receiver 36 ps slower: b later, a - b falls, the lock two codes up
+    figs = dm.read_inputs(CASE)
+    figs["rx_sense_ps"] += 36.0
+    assert dm.predict_locks(figs)["lo"]["model_code"] == 32.5
+    # the reference receiver 36 ps slower: a later, the lock two codes down
+    figs = dm.read_inputs(CASE)
+    figs["rx_ref_ps"] += 36.0
+    assert dm.predict_locks(figs)["lo"]["model_code"] == 28.5
+
+
+@pytest.mark.parametrize("sensor_lo", [1029.0 - 25 * 18.0, 1029.0 + 95 * 18.0])
+def test_lock_near_a_rail_is_refused(sensor_lo):
+    # codes 5.5 and 125.5: the walk from four below would meet a rail or its reload
+    figs = dm.read_inputs(CASE)
+    figs["sensor_lo_ps"] = sensor_lo
+    with pytest.raises(ValueError, match="too near a rail"):
+        dm.predict_locks(figs)
 
 
 def test_ripple_sigma_printed_beside_the_quiet_one():
@@ -330,7 +418,7 @@ def good_inputs():
     return dm.read_inputs(CASE)
 
 
-@pytest.mark.parametrize("key", ["line_ps_c63", "target_code_ps", "transistor_mean_code"])
+@pytest.mark.parametrize("key", ["line_ps_c63", "sensor_lo_ps", "transistor_code_hi"])
 @pytest.mark.parametrize("bad, says", [(None, "missing"), ("12", "not a number"),
                                        (float("inf"), "not finite"), (True, "not a number")])
 def test_evaluate_bad_input_names_it(key, bad, says):

@@ -1,7 +1,11 @@
 """Tests of bench model's block runs (model/blocks.py) and the driver's own arithmetic
-(model/run_model.py): figure reading, the mismatch header, deck composition, ngspice runs
-that fail, the sensor delay's fold and the jitter estimate."""
+(model/run_model.py): figure reading, the mismatch header, deck composition, the line
+runs' codes and times, the receivers' and the twin's terms, the codes read in two runs,
+the lock's deck, its updates and its figure (refused when still walking or not released
+from its start code), ngspice runs that fail, the bench's sensor delays and the jitter
+estimate."""
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -11,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import blocks  # noqa: E402
+from model import davit_model as dm  # noqa: E402
 from model import run_model  # noqa: E402
 
 HEADER = """* tt
@@ -87,14 +92,197 @@ def test_body_lines_and_compose(tmp_path):
     assert "title line" not in text
 
 
-def test_line_deck_measures_every_code_once():
-    title, body, names = blocks.line_deck()
-    for code in blocks.LINE_SEQUENCE:
-        assert names.count(f"ab_c{code}_ps") == 1
-    assert "tap_slope_v_per_ns" in names and "tap_cm_v" in names
-    # each code's bit 6 level: 70, 0 .. 32 low, then 64, 63 (low), 127
-    pwl6 = next(l for l in body if l.startswith("Vd6 "))
-    assert pwl6.startswith("Vd6 ovr_code6 0 pwl(0n {1*vdd}")
+def held_code(pwls, t_ns):
+    """The code that Vd0..Vd6's PWL pairs hold at t_ns (each bit read at half swing)."""
+    code = 0
+    for bit, pts in pwls.items():
+        level = pts[0][1]
+        for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+            if t0 <= t_ns <= t1:
+                level = v0 + (v1 - v0) * (t_ns - t0) / (t1 - t0) if t1 > t0 else v1
+                break
+            if t_ns > t1:
+                level = v1
+        code += (level > 0.5) << bit
+    return code
+
+
+def deck_pwls(body):
+    pwls = {}
+    for line in body:
+        m = re.fullmatch(r"Vd(\d) code\1 0 pwl\((.*)\)", line)
+        if m:
+            words = m[2].split()
+            pwls[int(m[1])] = [(float(t[:-1]), int(v[1])) for t, v in zip(words[::2], words[1::2])]
+    assert sorted(pwls) == list(range(7))
+    return pwls
+
+
+@pytest.mark.parametrize("name", list(blocks.LINE_RUNS))
+def test_line_deck_reads_each_code_where_it_is_held(name):
+    codes = blocks.LINE_RUNS[name]
+    title, body, names = blocks.line_deck(codes)
+    pwls = deck_pwls(body)
+    per = blocks.PERIOD_NS
+    for slot, code in enumerate(codes):
+        assert names.count(f"line_ps_c{code}") == 1
+        assert f"twin_ps_s{slot}" in names and f"rx_ref_ps_s{slot}" in names
+        edge = blocks.measured_period(slot) * per
+        # the code held from a period before the read crossing until 5.5 ns after it
+        held = {held_code(pwls, edge - per + 0.1 * i) for i in range(116)}
+        assert held == {code}, (code, edge, held)
+        # its crossing is searched for from a quarter period before it
+        assert f"meas tran cs when v(bclk)=0 rise=1 td={edge - per / 4:g}n" in body
+    assert ("tap_cm_v" in names) == (64 in codes)
+    # the setting run comes first, then the run itself
+    trans = [line for line in body if line.startswith("tran ")]
+    assert trans[0] == "tran 20p 12.5n" and len(trans) == 2
+    assert body.index(trans[0]) < body.index("alterparam tsense=$tsv") < body.index(trans[1])
+
+
+def test_line_runs_cover_the_model_codes_once_each_but_the_joins():
+    seen = [c for codes in blocks.LINE_RUNS.values() for c in codes]
+    assert sorted(set(seen)) == list(dm.LINE_CODES)
+    runs = list(blocks.LINE_RUNS.values())
+    for before, after in zip(runs, runs[1:]):
+        assert after[0] == before[-1]        # each run starts where the one before ended
+        assert after[-1] - after[0] <= 32
+
+
+def test_line_deck_refuses_a_code_order():
+    with pytest.raises(blocks.RunError):
+        blocks.line_deck((8, 4, 16))
+
+
+def slot_figs(rx_ref, rx_sense, twin):
+    figs = {}
+    for k, (r, s, w) in enumerate(zip(rx_ref, rx_sense, twin)):
+        figs.update({f"rx_ref_ps_s{k}": r, f"rx_sense_ps_s{k}": s, f"twin_ps_s{k}": w})
+    return figs
+
+
+def test_path_terms_known_answer():
+    figs = slot_figs([-116.0, -115.0, -115.5], [-118.0, -119.0, -118.6], [705.0, 700.0, 690.0])
+    t = blocks.path_terms(figs, 3)
+    assert t["rx_ref_ps"] == pytest.approx(-115.5)
+    assert t["rx_sense_ps"] == pytest.approx(-118.533333, abs=1e-6)
+    assert t["twin_ps"] == 705.0          # the first slot's: B_LEAD_NS behind b
+
+
+@pytest.mark.parametrize("which", ["rx_ref", "rx_sense"])
+def test_path_terms_unsettled_receiver_fails(which):
+    values = {"rx_ref": [-116.0, -115.0, -115.5], "rx_sense": [-118.0, -119.0, -118.6],
+              "twin": [705.0, 705.0, 705.0]}
+    values[which] = [values[which][0], values[which][1], values[which][0] + 2.5]
+    with pytest.raises(blocks.RunError, match=which):
+        blocks.path_terms(slot_figs(values["rx_ref"], values["rx_sense"], values["twin"]), 3)
+
+
+def test_mean_terms_known_answer_and_disagreement():
+    # LSB 10 ps: the runs may differ by 5 ps
+    runs = [{"rx_ref_ps": -116.0, "rx_sense_ps": -118.7, "twin_ps": 704.3},
+            {"rx_ref_ps": -115.0, "rx_sense_ps": -120.7, "twin_ps": 707.0}]
+    t = blocks.mean_terms(runs, 10.0)
+    assert t == pytest.approx({"rx_ref_ps": -115.5, "rx_sense_ps": -119.7, "twin_ps": 705.65})
+    # the sense channel as a whole 5.3 ps apart, either way round: refused
+    for k in (0, 1):
+        bad = [dict(r) for r in runs]
+        bad[k]["twin_ps"] += 6.0 if k == 0 else -6.0
+        with pytest.raises(blocks.RunError, match="rx_sense_ps"):
+            blocks.mean_terms(bad, 10.0)
+        # and met at twice the LSB
+        assert blocks.mean_terms(bad, 20.0)
+    bad = [dict(r) for r in runs]
+    bad[1]["rx_ref_ps"] -= 7.0
+    with pytest.raises(blocks.RunError, match="rx_ref_ps"):
+        blocks.mean_terms(bad, 10.0)
+
+
+def test_line_codes_take_the_mean_at_a_join():
+    runs = {"a": {"line_ps_c0": 2000.0, "line_ps_c16": 2300.0},
+            "b": {"line_ps_c16": 2302.0, "line_ps_c127": 4540.0, "twin_ps_s0": 700.0}}
+    codes, join = blocks.line_codes(runs)
+    assert codes == {0: 2000.0, 16: 2301.0, 127: 4540.0}
+    assert join == pytest.approx(2.0 / 20.0)          # LSB (4540 - 2000) / 127 = 20 ps
+
+
+@pytest.mark.parametrize("first, second", [(2300.0, 2310.5), (2310.5, 2300.0)])
+def test_line_codes_disagreeing_at_a_join_fail(first, second):
+    runs = {"a": {"line_ps_c0": 2000.0, "line_ps_c16": first},
+            "b": {"line_ps_c16": second, "line_ps_c127": 4540.0}}
+    with pytest.raises(blocks.RunError, match="code 16"):
+        blocks.line_codes(runs)
+
+
+def test_line_codes_need_the_ends():
+    with pytest.raises(blocks.RunError):
+        blocks.line_codes({"a": {"line_ps_c16": 2300.0}})
+
+
+def test_every_block_deck_composes():
+    # each deck of the bench, as run_model.py asks for it
+    decks = [blocks.aux_deck(case, 25.0) for case in blocks.AUX_CASES]
+    decks += [blocks.rx_noise_deck(), blocks.stage_noise_deck(0.6, True),
+              blocks.skew_deck(True), blocks.lock_deck(1880.0, 27, 8)]
+    decks += [blocks.line_deck(codes) for codes in blocks.LINE_RUNS.values()]
+    for title, body, names in decks:
+        text = blocks.compose(title, HEADER, "/n/cells.spice", body)
+        assert text.count(".control") == 1 and text.rstrip().endswith(".end")
+
+
+# ---- the lock ----
+
+def test_lock_deck_holds_the_start_code_at_the_bench_sensor():
+    title, body, names = blocks.lock_deck(1880.0, 27, 8)
+    text = "\n".join(body)
+    assert ".param ovr=1 ocode=27 tsense=1.88e-09 trel=15n" in body
+    assert ".option klu rshunt=1e12" in body
+    assert f".include {blocks.ROOT}/benches/lib/davit_bench.inc" in body
+    assert f".include {blocks.ROOT}/benches/lib/read_codes.ctl" in body
+    assert "set nupd = 8" in body
+    assert re.search(r"^tran 50p (\S+)n$", text, re.M)[1] == f"{15 + 8.5 * 50 + 2:g}"
+    assert "calibrate" not in text          # nothing of the transistors sets the sensor
+    with pytest.raises(blocks.RunError):
+        blocks.lock_deck(1880.0, 128, 8)
+
+
+def test_read_updates_known_answer():
+    text = "x\nupdate 1: code 28\nupdate 2: code 29\nupdate 3: code 30\n"
+    assert blocks.read_updates(text, 3) == [28, 29, 30]
+
+
+@pytest.mark.parametrize("text", [
+    "update 1: code 28\nupdate 3: code 30\n",            # a gap
+    "update 2: code 28\nupdate 1: code 29\n",            # out of order
+    "update 1: code 28\n",                                # short
+    "update 1: code 28\nupdate 2: code 200\n",           # not a code
+    "",
+])
+def test_read_updates_gap_or_garbled_fails(text):
+    with pytest.raises(blocks.RunError):
+        blocks.read_updates(text, 2)
+
+
+def test_lock_figure_known_answers():
+    walk = [28, 29, 30, 31, 30, 31, 30, 31]
+    assert blocks.lock_figure(walk, 27, 4) == 30.5
+    # the walk arriving at update 5: counted from there
+    assert blocks.lock_figure([28, 29, 30, 31, 32, 31, 32, 31], 27, 4) == 31.5
+    down = [26, 25, 24, 25, 24, 25, 24, 25]
+    assert blocks.lock_figure(down, 27, 4) == 24.5
+    # a three-code cycle spans 2: still a figure
+    assert blocks.lock_figure([28, 29, 30, 29, 28, 29, 30, 29], 27, 4) == 29.0
+
+
+@pytest.mark.parametrize("codes, start", [
+    ([28, 29, 30, 31, 32, 33, 34, 35], 27),       # still walking: the last four span 3
+    ([65, 66, 67, 66, 67, 66, 67, 66], 27),       # released from the preset, not from 27
+    ([27, 28, 29, 30, 31, 30, 31, 30], 27),       # the first update did not move
+    ([28, 29, 30, 31], 27),                        # too few updates
+])
+def test_lock_figure_refused(codes, start):
+    with pytest.raises(blocks.RunError):
+        blocks.lock_figure(codes, start, 4)
 
 
 # ---- ngspice runs ----
@@ -126,13 +314,15 @@ def test_supply_step_stays_inside_the_range():
     assert run_model.supply_step_mv(1.32) == -25.0
 
 
-@pytest.mark.parametrize("ab_ps, want_ns", [
-    (1231.77, 2.63177),        # tsense0 1.4 ns + 1.23177 ns
-    (-2000.0, 5.65),           # below 0.1 ns: one period later
-    (5500.0, 0.65),            # past a period + 0.1 ns: one period earlier
-])
-def test_sensor_delay_folds_by_a_period(ab_ps, want_ns):
-    assert run_model.sensor_delay_s(ab_ps) * 1e9 == pytest.approx(want_ns, abs=1e-9)
+def test_sensor_delays_at_every_corner_of_the_limits():
+    limits = (ROOT / "signoff" / "davit.limits.toml").read_text()
+    corners = re.findall(r'^name = "(\w+)"\nprocess', limits, re.M)
+    assert sorted(corners) == sorted(run_model.SENSOR_PS)
+    for corner in corners:
+        lo, hi = run_model.sensor_delays_ps(corner)
+        assert 0 < lo < hi            # the first calls for the lower code (near 30)
+    with pytest.raises(blocks.RunError, match="nokit_corner"):
+        run_model.sensor_delays_ps("nokit_corner")
 
 
 def test_jitter_estimate_known_answer():
@@ -160,7 +350,8 @@ def test_jitter_estimate_rejects_bad_input(args):
 
 
 def test_driver_outside_signoff_fails(monkeypatch):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+                 "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(blocks.RunError):
         run_model.main()
