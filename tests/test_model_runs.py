@@ -1,6 +1,8 @@
 """Tests of bench model's block runs (model/blocks.py) and the driver's own arithmetic
 (model/run_model.py): figure reading, the mismatch header, deck composition, the line
-runs' codes and times, the receivers' and the twin's terms, the codes read in two runs,
+runs' codes and times, the line deck's measurements on a stand-in with every edge at a
+known time (tests/cases/line_fake.inc: the line, each receiver, the twin, the tap, the
+sensor's setting, and b too near a or missing refused), the receivers' and the twin's terms, the codes read in two runs,
 the lock's deck, its updates and its figure (refused when still walking or not released
 from its start code), ngspice runs that fail, the bench's sensor delays and the jitter
 estimate."""
@@ -138,6 +140,53 @@ def test_line_deck_reads_each_code_where_it_is_held(name):
     trans = [line for line in body if line.startswith("tran ")]
     assert trans[0] == "tran 20p 12.5n" and len(trans) == 2
     assert body.index(trans[0]) < body.index("alterparam tsense=$tsv") < body.index(trans[1])
+
+
+def run_fake_line(tmp_path, codes, **params):
+    """model/blocks.py's line deck for codes, with tests/cases/line_fake.inc in place of
+    the blocks (every edge at a known time; params override its .param values)."""
+    title, body, names = blocks.line_deck(codes)
+    inc = f".include {blocks.ROOT}/benches/lib/blocks_bench.inc"
+    assert inc in body
+    fake = [f".include {ROOT / 'tests' / 'cases' / 'line_fake.inc'}"]
+    fake += [f".param {k}={v}" for k, v in params.items()]
+    body = [line for b in body for line in (fake if b == inc else [b])]
+    cells = tmp_path / "no_cells.spice"
+    cells.write_text("* the fake include holds every element\n")
+    text = blocks.compose(title, ".param vdd=1.2\n", str(cells), body)
+    out = blocks.run_text(tmp_path, "line", text, timeout_s=120)
+    return blocks.read_figures(out, names), out
+
+
+def test_line_deck_known_answers(tmp_path):
+    codes = (0, 1, 2, 4, 8, 16, 24, 32)
+    figs, out = run_fake_line(tmp_path, codes)
+    for code in codes:
+        assert figs[f"line_ps_c{code}"] == pytest.approx(2100 + 18 * code, abs=0.5), code
+    for slot in range(len(codes)):
+        assert figs[f"rx_ref_ps_s{slot}"] == pytest.approx(-100, abs=0.5)
+        assert figs[f"rx_sense_ps_s{slot}"] == pytest.approx(-120, abs=0.5)
+        assert figs[f"twin_ps_s{slot}"] == pytest.approx(700, abs=0.5)
+    # b set 0.4 ns ahead of a at code 0: a 2.0 ns after the crossing, b 0.58 ns after sp's
+    # sensor delay, so tsense = 2.0 - 0.4 - 0.58 = 1.02 ns
+    assert re.search(r"^sensor delay set to (\S+) ns$", out, re.M)[1].startswith("1.02")
+
+
+def test_line_deck_tap_figures(tmp_path):
+    figs, _ = run_fake_line(tmp_path, (63, 64, 72))
+    assert figs["tap_cm_v"] == pytest.approx(0.6, abs=1e-3)
+    assert figs["tap_slope_v_per_ns"] == pytest.approx(0.6 * 5 * 2 * math.pi / 6.25, rel=0.01)
+    assert figs["line_ps_c64"] == pytest.approx(2100 + 18 * 64, abs=0.5)
+
+
+@pytest.mark.parametrize("params, says", [
+    ({"slope": "40p"}, "b is not clear ahead of a"),   # a runs 1.3 ns past b by code 24
+    ({"bdead": 1}, "found no edge"),                   # no b edge in the setting run
+])
+def test_line_deck_refuses(tmp_path, params, says):
+    with pytest.raises(blocks.RunError):
+        run_fake_line(tmp_path, (0, 8, 16, 24, 32), **params)
+    assert says in (tmp_path / "line.log").read_text()
 
 
 def test_line_runs_cover_the_model_codes_once_each_but_the_joins():
