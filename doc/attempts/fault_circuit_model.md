@@ -56,3 +56,13 @@ mismatch sample below toggling, which the model reports as an error. A slip betw
 attempts 3 and 4 and attempt 5 in size would likely fail the row with every corner
 running, but none found is a natural slip. Left open: the weak margin of that ss_cold
 sample (seed 8 of the model's skew runs) is itself worth a look in the receiver.
+
+## With the model rebuilt on the blocks alone (2026-12-23)
+
+The model's agreement now comes from the blocks alone at two fixed sensor delays, with the
+whole top locked at each from three codes below the prediction (model/run_model.py); the
+receiver pair's skew lane (eight mismatch samples, model/blocks.py's skew deck) is as
+before. With the slip in a copy of the cells, that lane's sample 8 at ss_cold still stops
+toggling (the skew deck alone, seed 8, ss_cold, extracted line: "ERROR: skew: a reference
+edge was not found"), so the bench still exits with an error there and the fault stays a
+listed miss. The whole bench was not rerun with the slip.
