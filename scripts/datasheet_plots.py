@@ -10,8 +10,9 @@ rx_sweep runs (one folder a corner); without it the receiver's curve is not draw
 
 Reads each run's own log (the figures the decks print as `name = number` and the code
 after each update); writes:
-  datasheet_delay_code.png   the line's a - b against the code at tt, ss_cold, ff_hot
-                             (bench model's line run, extracted line), relative to code 0
+  datasheet_delay_code.png   the line's delay (rp to a) against the code at tt, ss_cold,
+                             ff_hot (bench model's four line runs, extracted line),
+                             relative to code 0
   datasheet_dnl.png          DNL at the seven major carries, 20 mismatch samples at tt
                              (bench dcdl_dnl, extracted line)
   datasheet_lock.png         the code after each update from preset (bench loop)
@@ -71,18 +72,31 @@ def save(fig, name: str) -> None:
     plt.close(fig)
 
 
+# bench model's four line runs (model/blocks.py, LINE_RUNS) and the codes each prints
+LINE_RUNS = {
+    "line_a": (0, 1, 2, 4, 8, 16, 24, 32),
+    "line_b": (32, 40, 48, 56, 63),
+    "line_c": (63, 64, 72, 80, 88, 95),
+    "line_d": (95, 96, 104, 112, 120, 127),
+}
+
+
 def delay_code(run: Path, label: str) -> None:
-    codes = [0, 1, 2, 4, 8, 16, 32, 63, 64, 70, 127]
     fig, ax = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
-        log = run / "spec" / "model" / corner / "line.log"
-        text = read(log)
-        ab = {c: figure(text, f"ab_c{c}_ps", log) for c in codes}
-        xs = sorted(codes)
-        ax.plot(xs, [(ab[c] - ab[0]) * 1e-3 for c in xs], "o-", ms=3,
+        line = {}
+        for name, codes in LINE_RUNS.items():
+            log = run / "spec" / "model" / corner / f"{name}.log"
+            text = read(log)
+            for c in codes:
+                # a code that joins two runs is drawn from the run it starts
+                if c not in line:
+                    line[c] = figure(text, f"line_ps_c{c}", log)
+        xs = sorted(line)
+        ax.plot(xs, [(line[c] - line[0]) * 1e-3 for c in xs], "o-", ms=3,
                 color=COLOURS[corner], label=corner)
     ax.set_xlabel("code")
-    ax.set_ylabel("a - b from code 0 (ns)")
+    ax.set_ylabel("line delay from code 0 (ns)")
     ax.set_title(f"Delay against code, extracted line ({label})", fontsize=9)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)
