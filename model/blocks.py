@@ -10,8 +10,10 @@ ERROR line, fell back to a transient operating point, or lacks a figure raises R
 
 The line, lock and skew decks take KLU in place of Sparse 1.3 (at ss_cold Sparse's
 factoring took most of a run: benches/ripple.sp; a lock run 220 s against 101 s,
-2026-12-23; a line run 123 s against 52 s, the same figures within 0.06 ps, 2026-12-23); the aux decks keep Sparse (with KLU the operating point of their first case
-fell back to a transient one at ss_cold), and so do the .noise decks (KLU breaks .noise).
+2026-12-23; a line run 123 s against 52 s, the same figures within 0.06 ps, 2026-12-23); the aux decks take KLU with rshunt too since the bias generator's revision 3 (on Sparse
+the supply-step case's operating point fell back to a transient one at ss_cold, signoff
+sim of bench model, 2026-12-23 08:26; with KLU and no rshunt, before revision 3, their
+first case's had), and the .noise decks keep Sparse (KLU breaks .noise).
 rshunt=1e12 (1 TOhm from each node to ground) beside KLU: without it KLU's operating point
 fell back to a transient one at ss_cold (benches/ripple.sp).
 
@@ -415,6 +417,7 @@ def aux_deck(case: str, dvdd_mv: float = 0.0) -> tuple[str, list[str], list[str]
         f"* Code 64 held, 20 ns; sensepad={sensepad}, vdd moved by {dvdd:g} mV.",
         f".param dvdd={dvdd * 1e-3:g}",
         ".option reltol=1e-4",
+        ".option klu rshunt=1e12",
         "Vdd vdd 0 {vdd+dvdd}",
         f".include {ROOT}/benches/lib/davit_bench.inc",
         f".include {ROOT}/benches/lib/override_code.inc",

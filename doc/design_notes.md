@@ -671,3 +671,46 @@ otherwise; "scratch" means a one-off deck run while sizing, not a committed benc
 - Cause: `make all` rebuilt the logic's Verilator view under the running d_cosim
   instances.
 - Fix: rerun after the build; no run is started while build/logic is being rebuilt.
+
+### The model agreed with the transistors by construction
+- Seen: model_agreement's target was the transistors' own a - b at code 70 from the lock
+  deck's calibration, its table was anchored there and the transistors started at 70
+  (review C13).
+- Fix: model/run_model.py predicts the lock from the blocks alone (four line runs from
+  code 0 on benches/lib/blocks_bench.inc, each receiver at its amplitude, the twin and
+  output stage, the arbiter's nominal offset); the whole top locks at two sensor delays
+  per corner fixed in ps, each from the override three codes below the model's code; a
+  table shifted by two codes fails the row (tests/test_model.py).
+
+### The arbiter loads a and b by its state
+- Seen: with a and b closer than about 0.4 ns the arbiter's regeneration moved the later
+  edge by up to 6 ps; with a - b over about 1.3 ns (against 1.8 ns of precharge) a read
+  7.6 ps late and b up to 9 ps early at ss_cold (the model's line runs, `signoff sim`,
+  2026-12-23).
+- Fix: each line run sets its own sensor delay so that b leads a by 0.4 ns at its first
+  code, refuses a - b outside 0.3-1.3 ns, and reads the twin in its first slot only.
+
+### The bias loop settles after a step of the code
+- Seen: read in the first period after a step of the code, a carry's DNL at tt moved by
+  up to 0.3 LSB; in the second, about 0.1 (scratch runs of bench dcdl_dnl's sequence).
+- Fix: each code held two periods, codes ascending in small steps (benches/dcdl_dnl.sp,
+  the model's line runs); bench dcdl holds three periods a code and guards its reads.
+
+### A line run read its first code low after the operating point
+- Seen: at ff_hot a line run of the model read its first code 5.4 ps low three periods
+  after the operating point.
+- Fix: the first code held six periods more.
+
+### The model's supply-step deck fell back to a transient operating point
+- Seen: on the bias generator's revision 3, bench model stopped at ss_cold: aux_vstep
+  "'Transient op' in the log" (signoff run --only spec in the work tree, 2026-12-23
+  07:07-07:56, and signoff sim, 08:22-08:26).
+- Cause: Sparse's operating point of the whole top at ss_cold with vdd 50 mV up, as in
+  the ripple and loop decks before them.
+- Fix: the aux decks take KLU with rshunt=1e12 as the line, lock and skew decks do
+  (model/blocks.py).
+
+### A code replacement deleted two of the model's decks
+- Seen: the first tt run of the rebuilt model bench lacked the supply and amplitude decks.
+- Cause: a slip while editing model/blocks.py.
+- Fix: restored, with a test that composes every deck (tests/test_model_runs.py).
