@@ -207,16 +207,38 @@ UNSETTLED = {
     "still climbing": (64, "65 66 67 68 69 70 71 72 73 74", 70, 10),
     # Turns at update 8: three updates left.
     "turns too late": (64, "65 66 67 68 69 70 71 72 71 72", 70, 10),
+}
+
+# Runs that turn but then hunt over more than two codes: no mean; the lock is the code from
+# the turn on farthest from the called-for code, and the error its distance, which fails
+# the row (at most 1): (start, codes, target, nupd, lock_code, lock_error_lsb).
+HUNTING = {
     # A late excursion of two (72) among the four averaged: span 3 (old part: settle 7, lock
     # 70, error 0: the lock error did not see it).
-    "late, above": (64, "65 66 67 68 69 70 72 69 70 69", 70, 10),
+    "late, above": (64, "65 66 67 68 69 70 72 69 70 69", 70, 10, 72, 2),
     # The same below (68 after the turn at 70): span 2 in the four, but the code goes on to
     # 71 afterwards: codes from the turn span 3.
-    "late, below": (64, "65 66 67 68 69 70 68 69 70 71", 70, 10),
+    "late, below": (64, "65 66 67 68 69 70 68 69 70 71", 70, 10, 68, 2),
     # A turn in the middle of a walk: the four (67 66 67 68) span 2, the codes after run on
-    # to 72.
-    "turn, then walks on": (64, "65 66 67 66 67 68 69 70 71 72", 70, 10),
+    # to 72: 66 is the farthest (4 below).
+    "turn, then walks on": (64, "65 66 67 66 67 68 69 70 71 72", 70, 10, 66, 4),
+    # The planted arbiter fault's run at tt (CI of a clean clone, 2026-12-23 08:34): it turns
+    # at 69 and hunts 69 68 67 66 67 68; 66 is 4 below 70.
+    "hunting, the arbiter fault": (64, "65 66 67 68 69 68 67 66 67 68", 70, 10, 66, 4),
 }
+
+
+@pytest.mark.parametrize("case", HUNTING)
+def test_settle_lock_hunting_loop_fails_the_row(tmp_path, case):
+    start, seq, target, nupd, lock, err = HUNTING[case]
+    assert len(seq.split()) == nupd
+    r = settle_run(tmp_path, start, seq, target, nupd=nupd)
+    assert r.returncode == 0, r.stdout
+    got = settle_output(r.stdout)
+    assert abs(got["lock_code"] - lock) < 1e-6, r.stdout
+    assert abs(got["lock_error_lsb"] - err) < 1e-6, r.stdout
+    assert got["lock_error_lsb"] > 1, r.stdout
+    assert "ERROR" not in r.stdout, r.stdout
 
 
 @pytest.mark.parametrize("case", UNSETTLED)

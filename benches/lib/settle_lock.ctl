@@ -12,9 +12,12 @@
 * start); a first step of 0 (a hold at a rail) makes update 1 the turn. lock_code is the mean
 * of the four updates from the turn (k to k + 3). A lock that is five codes off reads five
 * codes off, as long as the run is long enough to reach it: with no turn in the run (still
-* walking), fewer than four updates from the turn to the end, or the codes from the turn to
-* the last update spanning more than two codes (the four averaged included: not one dither
-* about one lock), the deck prints an ERROR line and quits with status 1, no figure printed.
+* walking) or fewer than four updates from the turn to the end, the deck prints an ERROR
+* line and quits with status 1, no figure printed. When the codes from the turn to the last
+* update span more than two codes (the four averaged included: not one dither about one
+* lock), no mean is taken: lock_code is the code from the turn on farthest from the
+* called-for code and lock_error_lsb its distance, so a loop that hunts fails the row
+* (a figure, not a refusal: a planted fault counts as caught only where its row fails).
 * The input is checked first, since most faults would still give figures: nupd >= 5, nread
 * >= nupd (read_codes.ctl leaves an unread codes[k] at vector()'s k), codes of nupd + 1
 * elements or more (an index past the end reads the last element, with only a warning), each
@@ -80,12 +83,24 @@ let four = codes[turn,t3]
 let after = codes[turn,nu]
 let span4 = vecmax(four) - vecmin(four)
 let spanr = vecmax(after) - vecmin(after)
-if (span4 > 2) | (spanr > 2)
-  echo "ERROR: settle/lock: from the turn at update $&turn the codes span $&spanr (the four averaged $&span4): more than two codes, not one dither"
-  quit 1
-end
 let lock = mean(four)
 let err = abs(lock - $target)
+if (span4 > 2) | (spanr > 2)
+  * not one dither about one lock: no mean is taken; the lock figure is the code from the
+  * turn on that lies farthest from the called-for code, and its distance the error
+  let devs = abs(after - $target)
+  let err = vecmax(devs)
+  let lock = $target + err
+  let k = turn
+  while k le nu
+    if abs(codes[k] - $target) eq err
+      let lock = codes[k]
+      break
+    end
+    let k = k + 1
+  end
+  echo "settle/lock: from the turn at update $&turn the codes span $&spanr (the four averaged $&span4), more than two codes: no dither about one lock; the lock is the farthest code from the called-for one"
+end
 echo "called-for code $target"
 echo "lock from updates $&turn to $&t3"
 echo "settle_updates = $&settle"
