@@ -50,80 +50,98 @@ drivers on top, the output stages and clock driver below; 269.5 x 121 um.
 
 ## Results
 
-From `bash .ci/run` in a clean clone on 2026-12-23, 01:38-02:01 (23.2 min), at commit
-"Flow script runs ORFS's make without a calling make's flags; ...": the tables are the
-run's spec/table.md of each configuration, with signoff's words "on the schematic"
-dropped from the status column. In `signoff/davit.toml` the delay line is its **extracted
-layout** (capacitance only, layout/merge_extracted.py's form) and the other blocks (rx,
-bias, pd) are **schematics** with estimated wire loads, so every transistor figure below
-is that mix; the rows marked (model) come from model/davit_model.py on block runs made in
-the same bench at each corner; the logic rows are RTL simulations and the routed flow.
-The verdicts: SIGNOFF OPEN for davit.toml (every row that failed, or has no figure, and
-the one planted fault not counted as caught are on `signoff/pending` with their reasons:
-supply_slope is missed at -40 C, rx_ampm_mismatch has no figure, the receiver coupling
-fault is a listed miss), SIGNOFF PASS for dcdl.toml. The rows after "Detailed-router
+From `bash .ci/run` in a clean clone with an empty HOME on 2026-12-23, 09:01-09:31
+(29.5 min, 199.9 CPU-min: over the 180 CPU-min cap, on `signoff/pending` as cpu_budget),
+at commit "Loop bench: a loop that hunts over more than two codes after its turn reads its
+farthest code as the lock ...": the tables are the run's spec/table.md of each
+configuration, with signoff's words "on the schematic" dropped from the status column. In
+`signoff/davit.toml` and `signoff/splits.toml` the delay line is its **extracted layout**
+(capacitance only, layout/merge_extracted.py's form) and the other blocks (rx, bias, pd)
+are **schematics** with estimated wire loads, so every transistor figure below is that mix;
+the rows marked (model) come from model/davit_model.py on block runs made in the same
+bench at each corner; the logic rows are RTL simulations and the routed flow. The
+verdicts: SIGNOFF OPEN for davit.toml (every row that failed, or has no figure, and the
+one planted fault not counted as caught are on `signoff/pending` with their reasons:
+supply_slope and r1_tail_current are missed, rx_ampm_mismatch has no figure, the receiver
+coupling fault is a listed miss; the stretch row temp_drift reads 6 LSB against 4),
+SIGNOFF PASS for dcdl.toml and for splits.toml. The rows after "Detailed-router
 violations" are the project's own (doc/design_review.rst). Where a row runs at several
 corners, "Least" and "Greatest" span them. doc/datasheet.md has the same table with the
-source of each row, the model's error terms at each corner, and the curves.
+source of each row, the model's figures at each corner, and the curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Delay-line span, code 0 to 127, each corner at -40 and 85 C (extracted layout) | at least 1.6 | 1.8443 | ns | ff_hot temp=85 | 1.8443 | 2.8657 | met |
-| DNL at every major carry (codes 16k-1 to 16k), 20 mismatch samples (extracted layout) | at least -1 | -0.12726 | LSB | tt sample 7 | -0.12726 | 0.036611 | met |
+| Delay-line span, code 0 to 127, each corner at -40 and 85 C (extracted layout) | at least 1.6 | 1.82 | ns | ff_hot temp=85 | 1.82 | 2.8932 | met |
+| DNL at every major carry (codes 16k-1 to 16k), 20 mismatch samples (extracted layout) | at least -1 | -0.19185 | LSB | tt sample 1 | -0.19185 | 0.11898 | met |
 | Updates from preset until the code stays within 1 LSB of a 6 LSB bench offset | at most 10 | 5 | updates | tt | 5 | 5 | met |
-| Mean locked code shift over 1.08 to 1.32 V at typical | at most 3 | 1 | LSB | tt | 1 | 1 | met |
+| Mean locked code shift over 1.08 to 1.32 V at typical | at most 3 | 2 | LSB | tt | 2 | 2 | met |
 | Code excursion from the quiet code, 50 mV pp 10 MHz square on the supply, 12 updates | at most 2 | 1 | LSB | tt | 1 | 1 | met |
-| Locked-code standard deviation with bang-bang dither (model) | at most 0.8 | 0.65324 | LSB | ff_hot | 0.57182 | 0.65324 | met |
-| Supply current, locked, at typical | at most 3.6 | 3.437 | mA | tt | 3.437 | 3.437 | met |
-| Locked-code drift over -40 to 85 C at typical (stretch) | at most 4 | 2 | LSB | tt | 2 | 2 | met (stretch) |
-| Receiver-pair skew sigma at 100 mV peak under mismatch (stretch) | at most 3 | 1.1398 | LSB | tt, sigma of 20 samples | 1.1398 | 1.1398 | met (stretch) |
-| Mean locked code within 1 LSB of the code the bench's sensor delay calls for, at typical | at most 1 | 0 | LSB | tt | 0 | 0 | met |
-| Mean locked code within 1 LSB of the code the bench's sensor delay calls for, every corner | at most 1 | 0.5 | LSB | ss_cold | 0 | 0.5 | met |
-| Replica-bias loop phase margin | at least 45 | 80.041 | deg | ss_cold | 80.041 | 83.277 | met |
-| Bias generator settled to 1 % after the supply ramp | at most 1000 | 199.02 | ns | ss_cold | 121.76 | 199.02 | met |
-| Both receivers toggling at the input period, duty 40 to 60 %, after the supply ramp | at most 1000 | 163.91 | ns | ss_cold | 7.2107 | 163.91 | met |
-| Model's mean locked code against the transistors' at the same corner | at most 1 | 0.58081 | LSB | ff_hot | 0.041891 | 0.58081 | met |
+| Locked-code standard deviation with bang-bang dither (model) | at most 0.8 | 0.67788 | LSB | ss_cold | 0.62865 | 0.67788 | met |
+| Supply current, locked, at typical | at most 3.6 | 3.5569 | mA | tt | 3.5569 | 3.5569 | met |
+| Locked-code drift over -40 to 85 C at typical (stretch) | at most 4 | 6 | LSB | tt | 6 | 6 | missed (stretch) |
+| Receiver-pair skew sigma at 100 mV peak under mismatch (stretch) | at most 3 | 1.1762 | LSB | tt, sigma of 20 samples | 1.1762 | 1.1762 | met (stretch) |
+| Mean locked code within 1 LSB of the code the bench's sensor delay calls for, at typical | at most 1 | 0.5 | LSB | tt | 0.5 | 0.5 | met |
+| Mean locked code within 1 LSB of the code the bench's sensor delay calls for, every corner | at most 1 | 0.5 | LSB | tt | 0.5 | 0.5 | met |
+| Replica-bias loop phase margin | at least 45 | 80.054 | deg | ss_cold | 80.054 | 81.867 | met |
+| Bias generator settled to 1 % after the supply ramp | at most 1000 | 132.51 | ns | ss_cold | 51.458 | 132.51 | met |
+| Both receivers toggling at the input period, duty 40 to 60 %, after the supply ramp | at most 1000 | 163.91 | ns | ss_cold | 7.2105 | 163.91 | met |
+| Model's mean locked code against the transistors' at the same corner | at most 1 | 1 | LSB | tt | 0 | 1 | met |
 | Self-checking logic bench against its reference model (Icarus) | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Outputs that are x or z after reset (Icarus) | at most 0 | 0 | outputs | tt | 0 | 0 | met |
-| Worst setup slack, slow corner, 5 % derate, routed | at least 0 | 0.7277 | ns | tt | 0.7277 | 0.7277 | met |
-| Worst hold slack, fast corner, 5 % derate, routed | at least 0 | 0.1693 | ns | tt | 0.1693 | 0.1693 | met |
+| Worst setup slack, slow corner, 5 % derate, routed | at least 0 | 0.3883 | ns | tt | 0.3883 | 0.3883 | met |
+| Worst hold slack, fast corner, 5 % derate, routed | at least 0 | 0.1805 | ns | tt | 0.1805 | 0.1805 | met |
 | Detailed-router violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | Code at the 9th update after a release at code 0 against a sensor calling for 126 (S1) | at least 9 | 65 | code | ss_cold | 65 | 65 | met |
-| Delay-cell tail Vds - Vdsat at the low level, .op (R5) | at least 50 | 82.531 | mV | ss_cold | 82.531 | 401.8 | met |
-| Share of the cell current in the load's diode half at the low level, .op (R5) | at least 30 | 38.154 | % | ss_cold | 38.154 | 55.658 | met |
-| Replica error amplifier's tail \|Vds\| - \|Vdsat\|, .op (R5, S2) | at least 50 | 153.98 | mV | ss_cold | 153.98 | 225.9 | met |
-| Tail-copy over tail current, change from 1.08 to 1.32 V, .op (R1) | at least -0.5, at most 0.5 | -0.057677 | % | ss_cold | -0.057677 | -0.031795 | met |
+| Delay-cell tail Vds - Vdsat at the low level, .op (R5) | at least 50 | 55.439 | mV | ss_cold | 55.439 | 418.32 | met |
+| Share of the cell current in the load's diode half at the low level, .op (R5) | at least 30 | 48.915 | % | ss_cold | 48.915 | 49.465 | met |
+| Replica error amplifier's tail \|Vds\| - \|Vdsat\|, .op (R5, S2) | at least 50 | 193.82 | mV | ss_cold | 193.82 | 206.88 | met |
+| Replica's tail copy over a cell tail's current, change from 1.08 to 1.32 V, .op (R1) | at least -0.5, at most 0.5 | 0.0017675 | % | ff_hot | -2.7053e-06 | 0.0017675 | met |
+| Cell tail current over iref, change from 1.08 to 1.32 V, .op (R1, C10) | at least -0.5, at most 0.5 | 0.73222 | % | ss_cold | 0.69666 | 0.73222 | missed |
 | Arbiter time offset with its drivers, sigma of 20 mismatch samples, in LSB of the tt line (stretch: the model takes it) | at most 0.33 | 0.1839 | LSB | tt, sigma of 20 samples | 0.1839 | 0.1839 | met (stretch) |
-| Supply slope of a - b at code 64, inside the supply range of each corner, each corner at -40 and 85 C (R1) | at least -0.15, at most 0.15 | 0.4516 | ps/mV | ss_cold temp=-40 | 0.0132 | 0.4516 | missed |
-| Path difference a - b at the arbiter, sense channel 100 to 200 mV peak, override at code 64 | at most 1 | 0.48422 | LSB | tt | 0.48422 | 0.48422 | met |
-| One receiver's delay at 100 mV minus at 400 mV peak (single-ended, 50 ohm), in LSB of the corner, nominal | at most 1 | 0.5009 | LSB | tt | 0.070899 | 0.5009 | met |
+| Supply slope of a - b, the worst of codes 8, 64 and 120, inside the supply range of each corner, each corner at -40 and 85 C (R1) | at least -0.15, at most 0.15 | -0.2412 | ps/mV | tt temp=-40 | -0.2412 | -0.1258 | missed |
+| Path difference a - b at the arbiter, sense channel 100 to 200 mV peak, the worst of codes 8, 64 and 120, at -40 and 85 C (the dcdl bench's runs for the span and supply rows) | at most 1 | 0.68082 | LSB | tt temp=85 | 0.61337 | 0.68082 | met |
+| One receiver's delay at 100 mV minus at 400 mV peak (single-ended, 50 ohm), in LSB of the corner, nominal | at most 1 | 0.50496 | LSB | tt | 0.066889 | 0.50496 | met |
 | The same delay difference (signed) over 20 fixed-seed mismatch samples at typical, sigma | at most 0.33 |  | LSB |  |  |  | not measured |
+
+The corner splits (`signoff run signoff/splits.toml`, same CI run: ff devices with wcs
+passives at 1.32 V, 85 C; ss devices with bcs passives at 1.08 V, -40 C):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Delay-line span, code 0 to 127, at the corner splits, each at -40 and 85 C (extracted layout) | at least 1.6 | 2.1279 | ns | ff_wcs temp=85 | 2.1279 | 2.3574 | met |
+| Delay-cell tail Vds - Vdsat at the low level, .op, at the corner splits (R5) | at least 50 | 56.168 | mV | ss_bcs | 56.168 | 416.73 | met |
+| Share of the cell current in the load's diode half at the low level, .op, at the corner splits (R5) | at least 30 | 48.794 | % | ss_bcs | 48.794 | 49.593 | met |
+| Replica error amplifier's tail \|Vds\| - \|Vdsat\|, .op, at the corner splits (R5, S2) | at least 50 | 193.48 | mV | ss_bcs | 193.48 | 207.72 | met |
+| Replica-bias loop phase margin at the corner splits (whole drawn line as load) | at least 45 | 80.042 | deg | ss_bcs | 80.042 | 81.845 | met |
 
 The drawn line alone (`signoff run signoff/dcdl.toml`, same CI run: zero DRC errors, LVS
 match, extraction, planted layout fault caught by LVS):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Delay-line span, code 0 to 127, each corner at -40 and 85 C, the drawn line alone (extracted layout) | at least 1.6 | 1.8017 | ns | ff_hot temp=85 | 1.8017 | 2.9162 | met |
+| Delay-line span, code 0 to 127, each corner at -40 and 85 C, the drawn line alone (extracted layout) | at least 1.6 | 1.7523 | ns | ff_hot temp=85 | 1.7523 | 2.8111 | met |
 
-Planted faults, same run: the swing reference's tail copy at L 0.5 um (caught by
-r1_tail_tracking), the arbiter's precharge device at L 13 um (lock_typical), the logic's
-rail compares swapped (logic_bench), a via left out of the drawn line (LVS); the receiver
-coupling cmim 2.83 um wide is not counted as caught (code_sigma 0.99 LSB at ff_hot, but
-the model errors at ss_cold: doc/attempts/fault_circuit_model.md).
+Planted faults, same run: the replica's tail copy at L 0.5 um (caught by
+r1_tail_tracking), the arbiter's precharge device at L 13 um (lock_typical: the loop hunts
+over four codes and its farthest reads 4 LSB off), the logic's rail compares swapped
+(logic_bench), a via left out of the drawn line (LVS); the receiver coupling cmim 2.83 um
+wide is not counted as caught (one ss_cold mismatch sample's receiver stops and the model
+errors there: doc/attempts/fault_circuit_model.md).
 
-Figures printed beside the rows in the same run: the model's code sigma with the ripple
-square added (not a row) 0.75 / 0.59 / 0.67 LSB at tt / ss_cold / ff_hot; the supply slope
-of each part at ss_cold -40 C (bench dcdl, extracted line), line +0.918 against the twin
-stage's +0.402 ps/mV; ampm_shift, a row at tt only, reads -1.31 / -0.78 LSB at ss_cold
--40 / 85 C and -0.25 / -0.68 LSB at ff_hot -40 / 85 C (signed); rx_ampm's receiver delay
-at 100 mV (pin to rp) is -125 ps at tt and +37 ps at ss_cold (the coupling's phase advance
-exceeds the receiver's own delay at tt).
+Figures printed beside the rows in the same run (bench dcdl, each corner at -40 and 85 C):
+the supply slope of a - b at codes 8 / 64 / 120 is -0.217 / -0.230 / -0.241 ps/mV at tt
+-40 C and -0.176 / -0.169 / -0.093 at ss_cold -40 C (doc/budgets.md has every point and
+part); out_a - out_b at the three codes is within 0.043 ps/mV at tt and ff_hot and up to
+0.107 at ss_cold -40 C; ampm_shift (signed, the worst code) reads -1.35 LSB at ss_cold
+-40 C, -0.85 at ss_cold 85 C, -0.79 at ff_hot 85 C; every guarded window settled within
+0.065 LSB. The model (bench model) predicts codes 28.5 / 97.5 at tt against the
+transistors' 27.5 / 96.5 at the two fixed sensor delays: agreement 1 LSB, at the row's
+limit.
 
 ![The loop from preset at each corner](doc/datasheet_lock.png)
 
 The loop from preset at each corner (bench loop, the CI run above; scripts/datasheet_plots.py):
-one code a 50 ns update from 64 to the called-for 70, then the two-code cycle.
+one code a 50 ns update from 64 toward the called-for 70, then the two-code cycle.
 
 ## Sign-off
 
@@ -143,8 +161,8 @@ drawn line (DRC, LVS, extraction, its span); each prints a verdict as its last l
 `make all` builds the generated files (the logic's Verilator, Icarus and standard-cell
 views in build/logic; the delay line's GDS in build/gds from layout/dcdl.py, Magic's
 extraction of it and its simulation view in build/pex). `.ci/run` installs the Python
-packages it uses and calls `make test`. `make outside-ci` and `make crossings` run what
-is kept out of CI (doc/budgets.md records them); `make flow` runs the logic's OpenROAD
+packages it uses and calls `make test`. `make outside-ci`, `make crossings` and `make ripple-phase` (the
+supply square's phase against the decision edge) run what is kept out of CI (doc/budgets.md records them); `make flow` runs the logic's OpenROAD
 flow alone; `make datasheet-runs` and `make datasheet-plots RUN=... LABEL=...` make the
 datasheet's curves. Tools taken from the machine: ngspice 45, Icarus Verilog, Verilator,
 Yosys, OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`), KLayout (with `$PYTHON_EXE`, a

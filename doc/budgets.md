@@ -7,153 +7,142 @@ which run a figure comes from.
 
 ## CPU time of each bench run
 
-From the CI run of a clean clone on 2026-12-23 (01:38-02:01, `bash .ci/run`, 8 cores,
-commit "Flow script runs ORFS's make without a calling make's flags; ..."): each run's
-wall time from the creation of its deck (or, for a command, its header) to the last
-write of its logs, with signoff running up to 8 runs at once; pytest (300 tests, 86 s)
-runs beside signoff. For most of the run one more ngspice process shared the machine
-(`make datasheet-runs`, 01:39-01:58). The model bench is one run of four ngspice lanes
-(model/run_model.py), so its CPU is up to four times its wall time.
+From the CI run of a clean clone on 2026-12-23 (09:01-09:31, `bash .ci/run` with an empty
+HOME, 8 cores, nothing else running, commit "Loop bench: a loop that hunts over more than
+two codes after its turn reads its farthest code as the lock ..."): the whole of CI took
+**29.5 min of wall time and 199.9 CPU-min** (user; 0.6 min sys), against the limits of
+30 min and 180 CPU-min: **the CPU cap is missed by 20 CPU-min** (signoff/pending,
+cpu_budget). Each run's wall time below runs from the creation of its deck (or, for a
+command, its header) to the last write of its logs, with signoff running up to 8 runs at
+once; pytest (433 tests, 113 s) runs beside signoff. The model bench is one run of four
+ngspice lanes (model/run_model.py), so its CPU is up to four times its wall time.
+
+signoff/davit.toml (spec 1198 s, then the planted faults 478 s):
 
 | bench | runs | each (min) | sum (min) |
 |---|---|---|---|
 | bias_op | 3 | ff_hot 0.0, ss_cold 0.0, tt 0.0 | 0.0 |
-| dcdl | 7 | 1.6-3.7 | 14.7 |
-| dcdl_dnl | 20 | 2.1-2.5 | 44.6 |
-| flow | 1 | 1.0 (two threads) | 1.0 |
-| idd | 1 | tt 4.0 | 4.0 |
-| logic | 1 | 0.0 | 0.0 |
-| loop | 3 | ff_hot 3.9, ss_cold 4.6, tt 3.5 | 11.9 |
-| loop_supply | 1 | tt 6.8 | 6.8 |
-| loop_temp | 1 | tt 4.7 | 4.7 |
-| model | 3 | ff_hot 2.7, ss_cold 4.0, tt 3.0 (wall; four lanes) | 9.8 |
-| override_stick | 1 | ss_cold 3.3 | 3.3 |
-| pd_offset | 20 | 0.1 | 1.5 |
-| replica | 3 | ff_hot 0.1, ss_cold 0.3, tt 0.1 | 0.6 |
-| ripple | 3 | ff_hot 5.9, ss_cold 5.9, tt 6.2 | 18.1 |
-| rx | 20 | 0.4-0.5 | 8.5 |
-| rx_ampm | 23 | 0.2-1.4 | 13.6 |
-| startup | 3 | ff_hot 2.6, ss_cold 2.1, tt 2.4 | 7.1 |
-| all | 114 | | 150.3 |
+| dcdl | 6 | ff_hot_temp_-40 3.7, ff_hot_temp_85 3.4, ss_cold_temp_-40 3.6, ss_cold_temp_85 3.1, tt_temp_-40 3.7, tt_temp_85 3.4 | 20.9 |
+| dcdl_dnl | 20 | 1.2-1.5 | 25.3 |
+| flow | 1 | tt 1.6 | 1.6 |
+| idd | 1 | tt 6.1 | 6.1 |
+| logic | 1 | tt 0.0 | 0.0 |
+| loop | 3 | ff_hot 4.9, ss_cold 4.9, tt 4.1 | 13.9 |
+| loop_supply | 1 | tt 8.8 | 8.8 |
+| loop_temp | 1 | tt 6.5 | 6.5 |
+| model | 3 | ff_hot 5.9, ss_cold 6.1, tt 6.0 | 17.9 |
+| override_stick | 1 | ss_cold 4.0 | 4.0 |
+| pd_offset | 20 | 0.1-0.1 | 1.6 |
+| replica | 3 | ff_hot 0.2, ss_cold 0.4, tt 0.2 | 0.7 |
+| ripple | 3 | ff_hot 6.7, ss_cold 6.7, tt 6.5 | 19.9 |
+| rx | 20 | 0.2-0.4 | 5.1 |
+| rx_ampm | 23 | 0.3-1.5 | 16.5 |
+| startup | 3 | ff_hot 3.1, ss_cold 2.5, tt 3.0 | 8.6 |
+| all | 113 | | 157.4 |
 
-The planted faults took 194 s after the rows (the receiver coupling fault reruns the
-model at three corners); signoff/dcdl.toml (the drawn line alone) about 1 min: DRC 6 s,
-LVS and extraction 2 s each, its span bench.
+signoff/splits.toml: bench dcdl (benches/dcdl_span.sp) 4 runs 0.3-0.6 min, bias_op 2,
+replica 2: 1.8 min in all; signoff/dcdl.toml: DRC 8 s, LVS and extraction 2 s each, its
+span bench 6 runs, 2.3 min.
 
-The whole CI took 23.2 min of wall time: inside the 30 min limit. The longest single run
-was loop_supply at tt, 6.8 min; every run stayed under the 8 minutes a run may take. In
-the run before the KLU change (2026-12-22 21:36-21:54, 17.8 min for fewer benches: no
-model, flow or override_stick) ripple at ss_cold took 9.2 min.
+**One run went past the 8 minutes a run may take: loop_supply at tt, 8.8 min** (7.4 min in
+the clean-clone run of 08:34-08:59 on the commit before; signoff/pending, cpu_budget).
 
-The ripple deck selects KLU (.option klu) in place of Sparse 1.3, and so do the loop and
-override_stick benches and the model's whole-top decks, each with rshunt=1e12 (1 TOhm from
-every node to ground): with KLU alone the ripple deck's first operating point at ss_cold
-fell back to a transient one in CI (2026-12-23 00:53), and with rshunt it converges by
-gmin stepping (op-only copies of that deck). Sparse's time to
-factor the matrix depended on the corner: of ripple's 650 ns run it took 184 s of 422 s
-of analysis at ss_cold and 18 s of 252 s at tt; KLU took 15 and 14 s (ngspice rusage on
-copies of the signoff decks, 2026-12-23 00:05-00:37). The rest is the devices' evaluation,
-about 215 s at every corner (25,000 accepted and 7,000 rejected points, the rejections by
-truncation error: itl4 = 30 left them unchanged). Wall time of each run, one bench alone
-(`signoff sim signoff/davit.toml ripple --corner C`, with 3 to 5 other runs on the 8
-cores), the same 12 codes and figure (1 LSB) before and after at each corner:
-
-| corner | Sparse (min) | KLU (min) |
-|---|---|---|
-| ss_cold | 8.3 (2026-12-22 23:42) | 4.5 (2026-12-23 00:19) |
-| tt | 3.8 (00:14) | 4.2 (00:24) |
-| ff_hot | 4.2 (00:14) | 4.1 (00:37) |
-
-At tt the two solvers took the same CPU (264 and 258 s, copies run side by side,
-00:29-00:37). The loop bench at ss_cold with Sparse took 6.5 min (signoff sim, 00:19); a copy with KLU
-took 3.4 min with the same codes, sensor delay and figures (00:27).
-
-What made room for the extracted line: Magic's netlist holds every finger of a
-transistor as its own device and keeps the layout's dummies (669 transistors against
-257); on it one 20 ns run of the whole top took 20.5 s against 10.1 s on the schematic
-(ngspice, tt, 2026-12-22 20:25). layout/merge_extracted.py merges the fingers and leaves
-out the dummies, keeping every capacitor: 10.8 s. Both configurations simulate that form.
-The loop benches also ran faster than in the run before (loop at ss_cold 5.9 min against
-8.6 min); not isolated (the new receiver's operating point, the bias changes, and a less
-loaded machine may each count).
+Where the CPU went, against the run before this revision (2026-12-23 01:38-02:01, 150
+min of bench runs): bench dcdl 14.7 to 20.9 min (three codes behind the settling guard,
+three long runs a point in place of six short ones, KLU; six points, not seven: the
+ampm_shift row reads the tt -40 and 85 C runs); dcdl_dnl 44.6 to 25.3 (the blocks without
+the logic, ascending codes); rx 8.5 to 5.1 (the blocks without the logic); the model 9.8
+to 17.9 of wall time (four line runs from code 0 and two whole-top locks at fixed sensor
+delays, about 16 lane-minutes a corner), which the planted receiver fault runs again at
+each corner (the faults took 478 s against 194); loop 11.9 to 13.9 (10 updates); ripple
+18.1 to 19.9; idd 4.0 to 6.1; startup 7.1 to 8.6; loop_supply 6.8 to 8.8 (a short run at
+each condition for its own lock, and one for the line's step); and the new
+signoff/splits.toml (1.8 min).
 
 ## Supply current at tt
 
 Row supply_current (bench idd, whole supply, locked, one update block, logic as standard
-cells): 3.45 mA against 3.6 mA (CI run above). The receivers of revision 2 draw about
-0.83 mA each at tt (0.50 mA at ss_cold, 1.26 mA at ff_hot; scratch transient of one
-receiver, 2026-12-22, schematic), against 0.11 mA for the first receiver: they took
-most of the room the first circuit left. Bench block_idd (each block on its own supply)
-was not rerun on this circuit; its figures of 2026-12-22 11:16 (first circuit: rx 0.110 mA
-each, bias 0.101, dcdl 1.627, pd 0.003, logic 0.073 mA) are no longer the circuit's.
+cells): 3.557 mA against 3.6 mA (CI run above; 3.437 mA before this revision): the four
+output stages at a quarter of a cell tail (42 uA each, about 28 uA more each, attempt 6
+of doc/attempts/supply_slope.md) and the logic's override latch (141 cells against 114) took most
+of the margin: 43 uA are left. The receivers draw about 0.83 mA each at tt (2026-12-22,
+scratch transient of one receiver, schematic); the next receiver is to draw at most
+0.40 mA (Revision 3 item 4). Bench block_idd (each block on its own supply) was not
+rerun on this circuit.
 
 ## R5 headroom, .op of the replica loop and a cell
 
-Bench bias_op (CI run above for the three corners; `signoff sim signoff/davit.toml
-bias_op --corner C`, 2026-12-22 20:03-20:06, for the other figures), schematic bias and
-cells.
+Bench bias_op (CI run above), schematic bias and cells, the bias generator's revision 3.
+The corner splits are in signoff/splits.toml (same CI run: tail headroom 56.2 mV, diode
+share 48.8 %, amplifier headroom 193.5 mV at ss_bcs; replica margin 80.0 deg at ss_bcs,
+81.8 at ff_wcs; span 2.13 ns worst at ff_wcs 85 C).
 
-| figure | ss_cold | tt | ff_hot | R5 rule |
+| figure | ss_cold | tt | ff_hot | rule |
 |---|---|---|---|---|
-| swing (V) | 0.674 | 0.645 | 0.606 | 0.57-0.70 |
-| cell tail Vds - Vdsat (mV) | 82.5 | 241.3 | 401.8 | >= 50 |
-| diode share of I at the low level (%) | 38.2 | 46.2 | 55.7 | >= 30 |
-| error-amp tail Vds - Vdsat (mV) | 154.0 | 189.1 | 225.9 | >= 50 |
-| I_tail (uA) | 162.7 | 170.0 | 175.6 | about 170 |
-| I_tail / iref at 1.08 / 1.2 / 1.32 V | 16.27 / 17.03 / 17.75 | 16.32 / 17.00 / 17.63 | 16.41 / 17.01 / 17.56 | |
-| M1 Vds - Vdsat (mV) | +95 | +64 | +30 | > 0 |
-| cascode Mc Vds - Vdsat (mV) | +113 | +21 | -64 (linear) | |
-| bias block current (mA) | 0.105 | 0.112 | 0.117 | 0.12 |
+| swing vdd - vbp (V) | 0.710 | 0.655 | 0.584 | |
+| cell tail Vds - Vdsat (mV) | 55.4 | 232.0 | 418.3 | >= 50 (R5) |
+| diode share of I at the low level (%) | 48.9 | 49.2 | 49.5 | >= 30 (R5) |
+| error-amp tail Vds - Vdsat (mV) | 193.8 | 202.4 | 206.9 | >= 50 (S2) |
+| I_tail (uA) | 171.2 | 171.2 | 172.1 | 8 I_b |
+| I_tail / iref at 1.08 / 1.2 / 1.32 V | 17.12 / 17.18 / 17.24 | 17.06 / 17.12 / 17.18 | 17.09 / 17.16 / 17.21 | |
+| I_tail / iref over the range (%) | 0.73 | 0.70 | 0.70 | within 0.5 (r1_tail_current: missed) |
+| replica tail copy / cell tail over the range (%) | 0.0000 | 0.0001 | 0.0018 | within 0.5 (r1_tail_tracking) |
+| loop error vrep - vbp (mV) | 5.76 | 4.75 | 3.28 | |
+| I_b (uA) / its cascode's Vds - Vdsat (mV) | 43.76 / 20.4 | 43.54 / 175.6 | 43.51 / 347.2 | |
+| OTA output devices XPO / XNA2 headroom (mV) | 76.4 / 319.3 | 60.2 / 213.0 | 43.4 / 108.9 | > 0 (Y4, Y3) |
+| M1 / cascode Mc Vds - Vdsat (mV) | 94.9 / 112.9 | 64.1 / 21.1 | 29.9 / -64.4 (linear) | |
+| bias block current (mA) | 0.110 | 0.112 | 0.114 | |
 
 ## Crossings (outside CI)
 
-`signoff sim crossings/davit_cross.toml BENCH --corner C --samples 0` (`make
-crossings`), 2026-12-22 21:58-22:15, delay line extracted, other blocks schematic.
-Corners: ss_hot_lowv (ss, 1.08 V, 85 C, wcs), ff_hot_lowv (ff, 1.08 V, 85 C, bcs),
-ss_cold_bcs (ss, 1.08 V, -40 C, bcs passives), ff_hot_wcs (ff, 1.32 V, 85 C, wcs passives).
+On the bias generator's revision 3: `signoff sim crossings/davit_cross.toml BENCH --corner
+C --samples 0`, 2026-12-23 (bias_op and replica 06:45, bench dcdl 06:40-07:05; the
+ff_hot_lowv and ff_hot_wcs dcdl runs again after a rebuild of the logic's view had
+crashed the first ones, doc/design_notes.md), delay line extracted, other blocks
+schematic. rx_ampm and pd_offset were not rerun (the receiver and the arbiter did not
+change; their figures of 2026-12-22 are below). Corners: ss_hot_lowv (ss, 1.08 V, 85 C,
+wcs), ff_hot_lowv (ff, 1.08 V, 85 C, bcs), ss_cold_bcs (ss, 1.08 V, -40 C, bcs passives),
+ff_hot_wcs (ff, 1.32 V, 85 C, wcs passives).
 
 | figure | ss_hot_lowv | ff_hot_lowv | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|
-| bias_op: diode share (%) (R5: >= 30) | 44.0 | 46.2 | **12.9** | 99.0 (loop at its limit) |
-| bias_op: error-amp tail headroom (mV) | 186.8 | 186.7 | 60.9 | 325.9 |
-| bias_op: tail-copy shift over vdd (%) | -0.053 | -0.032 | -0.021 | -0.104 |
-| replica: phase margin (deg) / crossover (MHz) | 83.4 / 8.9 | 81.5 / 11.1 | 63.5 / 26.4 | 142 / 0.31 (vbp 1.059 V, loop error 5.1 mV) |
-| rx_ampm (LSB, at most 1) | 0.18 | no figure (settling guard: 2.7 ps) | 0.49 | 0.92 |
-| pd_offset, nominal (ps) | -1.18 | -0.41 | -0.03 | -0.40 |
-| dcdl at -40 / 85 C: span (ns, >= 1.6) | 2.88 / 2.82 | 1.89 / 1.86 | 1.76 / 1.83 | **1.24 / 1.39** |
-| dcdl at -40 / 85 C: supply slope (ps/mV, within 0.15) | **0.45** / 0.13 | 0.14 / -0.03 | 0.14 / **-0.15** | **-7.19 / -3.54** |
-| dcdl at the corner's temperature: ampm_shift (LSB, at most 1) | 0.87 | **2.04** | **2.12** | 0.16 |
+| bias_op: swing (V) | 0.690 | 0.583 | 0.709 | 0.586 |
+| bias_op: diode share (%) (R5: >= 30) | 49.2 | 49.4 | 48.8 | 49.6 |
+| bias_op: cell tail headroom (mV) (R5: >= 50) | 54.6 | 197.5 | 56.2 | 416.7 |
+| bias_op: error-amp tail headroom (mV) | 219.7 | 205.3 | 193.5 | 207.7 |
+| bias_op: I_b cascode headroom (mV) | **-26.5** (linear) | 113.0 | 53.0 | 313.6 |
+| bias_op: I_tail / iref over 1.08-1.32 V (%) (within 0.5) | **0.83** | **0.70** | **0.74** | **0.64** |
+| replica: phase margin (deg) | 82.3 | 82.2 | 80.0 | 81.8 |
+| dcdl at -40 / 85 C: span (ns, >= 1.6) | 2.89 / 2.70 | 2.01 / 1.83 | 2.38 / 2.22 | 2.44 / 2.21 |
+| dcdl at -40 / 85 C: supply slope, worst code (ps/mV, within 0.15) | **-0.169** / **-0.168** | **-0.249** / **-0.187** | **-0.213** / **-0.243** | **-0.154** / -0.113 |
+| dcdl at the corner's temperature: ampm_shift (LSB, at most 1) | 0.86 | **1.47** | **2.69** | 0.24 |
+| rx_ampm (LSB, at most 1), 2026-12-22 | 0.36 | -0.59 | **-1.77** | **+1.57** |
 
-The dcdl bench runs at -40 and 85 C at each crossing (its rows' temperatures), so the
-crossings' own temperature shows only in ampm_shift. Misses (bold): the load's diode
-share at ss -40 C with bcs passives; at ff 85 C with wcs passives the replica loop is at
-its limit (the diode half alone carries the tail current below the swing wanted there),
-the swing is no longer I_tail * R, and the line's span falls to 1.24 ns with a supply
-slope of -7 ps/mV; the loop-level AM-PM (ampm_shift) reaches 2.1 LSB at ff 1.08 V 85 C and
-at ss -40 C bcs. All are on signoff/pending (crossings).
+Misses (bold) are on signoff/pending (crossings, supply_slope, r1_tail_current). The
+revision-2 figures these replace (2026-12-22 21:58-22:15) had the diode share at 12.9 %
+at ss_cold_bcs and the replica loop at its limit at ff_hot_wcs with a span of 1.24 ns.
 
 ## R1 supply tracking and slope
 
-Tail-copy over tail current moves -0.047 / -0.058 / -0.032 % from 1.08 to 1.32 V at tt /
-ss_cold / ff_hot (row r1_tail_tracking, CI run above; limit 0.5 %).
+Supply slope of a - b (reference path minus sense path) at codes 8 / 64 / 120 over a
+50 mV step inside each corner's supply range (bench dcdl, CI run above; up from 1.08 V at
+ss_cold, up from 1.2 V at tt, down from 1.32 V at ff_hot), with the parts that make it:
 
-Supply slope of (reference path - sense path) at code 64 over a 50 mV step inside each
-corner's supply range (bench dcdl, CI run above), with each part's own slope:
+| corner, temp | a - b, codes 8 / 64 / 120 | line rp-t8 | twin | rx ref / rx sense | out a - out b |
+|---|---|---|---|---|---|
+| tt -40 C | -0.217 / -0.230 / -0.241 | -0.105 / -0.097 / -0.056 | 0.134 / 0.132 / 0.157 | -0.247 / -0.227 | 0.043 / 0.020 / -0.010 |
+| tt 85 C | -0.138 / -0.163 / -0.177 | -0.059 / -0.050 / -0.021 | 0.108 / 0.108 / 0.115 | -0.213 / -0.200 | 0.042 / 0.009 / -0.027 |
+| ss_cold -40 C | -0.176 / -0.169 / -0.093 | 0.206 / 0.223 / 0.230 | 0.389 / 0.396 / 0.372 | -0.489 / -0.432 | 0.064 / 0.061 / 0.107 |
+| ss_cold 85 C | -0.148 / -0.167 / -0.165 | 0.012 / 0.029 / 0.054 | 0.192 / 0.192 / 0.189 | -0.454 / -0.423 | 0.064 / 0.028 / 0.001 |
+| ff_hot -40 C | -0.099 / -0.125 / -0.157 | -0.034 / -0.043 / -0.051 | 0.075 / 0.073 / 0.072 | -0.150 / -0.139 | 0.022 / 0.003 / -0.022 |
+| ff_hot 85 C | -0.069 / -0.096 / -0.126 | -0.005 / -0.008 / -0.007 | 0.078 / 0.079 / 0.078 | -0.134 / -0.123 | 0.026 / 0.003 / -0.030 |
 
-| corner, temp | a - b | rx ref | rx sense | line rp-t8 | twin | out a | out b |
-|---|---|---|---|---|---|---|---|
-| tt -40 C | 0.282 | -0.291 | -0.293 | 0.418 | 0.124 | -0.448 | -0.435 |
-| tt 25 C | 0.139 | -0.246 | -0.244 | 0.270 | 0.120 | -0.423 | -0.413 |
-| tt 85 C | 0.051 | -0.230 | -0.211 | 0.171 | 0.097 | -0.393 | -0.387 |
-| ss_cold -40 C | 0.450 | -0.565 | -0.564 | 0.829 | 0.346 | -0.680 | -0.647 |
-| ss_cold 85 C | 0.128 | -0.466 | -0.437 | 0.363 | 0.196 | -0.559 | -0.548 |
-| ff_hot -40 C | 0.178 | -0.158 | -0.155 | 0.220 | 0.028 | -0.290 | -0.278 |
-| ff_hot 85 C | 0.010 | -0.130 | -0.112 | 0.080 | 0.048 | -0.291 | -0.287 |
-
-The row supply_slope (at most 0.15 in magnitude) is missed at -40 C at every corner; the
-receivers and the output stages cancel; the line's eight stages against the twin's one
-are what is left (doc/attempts/supply_slope.md). The static row supply_shift (tt only)
-reads 1 LSB against 3.
+The row supply_slope (at most 0.15 in magnitude) is missed everywhere but ff_hot 85 C;
+the line's term no longer grows with the code (it did by 0.45 ps/mV from code 8 to 120 at
+ss_cold -40 C before this revision); what is left is the twin (a stage driven by the
+receiver's CMOS edges) against the line's seven CML-driven stages, and at ss_cold the two
+receivers (doc/attempts/supply_slope.md). The specification's static row supply_shift
+(tt only) reads 2 LSB against 3 (1 LSB before this revision).
 
 ## The ripple square's phase against the decision edge (outside CI)
 

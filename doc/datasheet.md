@@ -19,7 +19,7 @@ jitter figure is an estimate from .noise at an operating point, and says so.
 | block | file | what it is |
 |---|---|---|
 | receivers (2) | spice/rx.spice | AC-coupled (1.2 pF cmim into 1.2 kOhm rppd), self-biased constant-gm reference, three NMOS current-mode stages under a passive offset servo (200 kOhm, 8 pF), a fourth stage with a built-in offset that cancels the later stages' lag (a sink that follows that lag over the corners), CMOS conversion, latch-free inverter output |
-| bias | spice/bias.spice | low-voltage cascoded mirror from the bench reference current (input branch self-biased through an rppd), replica-bias loop that sets the delay cells' swing, swing reference from a tail copy under an input-device copy |
+| bias | spice/bias.spice | low-voltage cascoded mirror from the bench reference current (input branch self-biased through an rppd); vbp the gate-drain of two load fingers at I_b = 4.25 iref (a cascoded copy), so the swing is the load's own Vsg; a replica-bias loop whose amplifier drives vbn and holds a quarter replica's low level at vbp, so that each cell carries 8 I_b (170 uA) with its load's diode half at half of it |
 | delay line | spice/dcdl*.spice, layout/dcdl.py | eight differential symmetric-load cells, a 7-bit binary-weighted cap_cmim array switched across the taps, a twin stage on the sense path (loaded as a line stage), output stages for a and b, a separate clock driver; drawn 269.5 x 121 um |
 | arbiter | spice/pd.spice | StrongARM-style arbiter with a NAND SR latch |
 | logic | rtl/davit_logic.sv | the /8 divider and the 7-bit accumulator: zero-latency bang-bang update, saturation at 0 and 127, reload to 64 on the eighth push against a rail, asynchronous preset to 64, external override |
@@ -35,7 +35,7 @@ jitter figure is an estimate from .noise at an operating point, and says so.
 | sense_p, sense_n | in | as ref_p/n | sense channel, after the sensor (100 mV peak in the benches) |
 | iref | in | 10 uA into the pin (a current source from vdd); the pin sits 0.2 V (iref through a 20 kOhm rppd) above vbn, about 0.5 to 0.7 V over the corners (from spice/bias.spice's .op notes; not a row) | bias reference current |
 | preset_n | in | CMOS, active low, asynchronous | code to 64, divider and state cleared |
-| ovr_en | in | CMOS, active high | code = ovr_code at once; released, the first update comes on the 8th clock |
+| ovr_en | in | CMOS, active high | code = ovr_code at once; released, the loop starts from ovr_code with or without a clock edge during the override (ovr_code is latched while ovr_en is high); the first update comes on the 8th clock after the release; ovr_code must be steady while ovr_en falls |
 | ovr_code[6:0] | in | CMOS | override code |
 | code[6:0] | out | CMOS, about 5 fF load each | the locked delay code; stable for 4 periods (25 ns) on each side of upd's rise |
 | upd | out | CMOS | high during periods 4 and 5 of each block after an update: strobe for the code |
@@ -53,87 +53,107 @@ jitter figure is an estimate from .noise at an operating point, and says so.
 
 Corners of the sign-off (signoff/davit.limits.toml): tt (tt, 1.20 V, 25 C, typical
 passives), ss_cold (ss, 1.08 V, -40 C, wcs passives), ff_hot (ff, 1.32 V, 85 C, bcs
-passives); the span row runs each corner at -40 and 85 C. No trim is applied: every figure
-is raw. An LSB is the line's mean step at that corner.
+passives); the span row runs each corner at -40 and 85 C. The corner splits
+(signoff/splits.limits.toml): ff_wcs (ff, 1.32 V, 85 C, wcs passives) and ss_bcs (ss,
+1.08 V, -40 C, bcs passives), where the MOS and passive corners move apart; the span row
+and the project's R5 and stability rows run there (signoff/splits.toml). No trim is
+applied: every figure is raw. An LSB is the line's mean step at that corner.
 
 ## Characteristics
 
 Every row of the sign-off (signoff/davit.toml and its locked signoff/davit.limits.toml),
-from `bash .ci/run` in a clean clone, 2026-12-23 01:38-02:01 (23.2 min, commit "Flow
-script runs ORFS's make without a calling make's flags; ..."): signoff's table
-(build/signoff/davit/spec/table.md) with its words "on the schematic" dropped and the
-source of each figure added. "Worst" is the worst over the row's corners, samples and
-temperatures; "Where" says which. The rows after "Detailed-router violations" are the
-project's own (doc/design_review.rst). Verdict: SIGNOFF OPEN (every failure on
-signoff/pending with its figure and reason).
+from `bash .ci/run` in a clean clone with an empty HOME, 2026-12-23 09:01-09:31 (29.5 min,
+commit "Loop bench: a loop that hunts over more than two codes after its turn reads its
+farthest code as the lock ..."): signoff's table (build/signoff/davit/spec/table.md) with
+its words "on the schematic" dropped and the source of each figure added. "Worst" is the
+worst over the row's corners, samples and temperatures; "Where" says which. The rows
+after "Detailed-router violations" are the project's own (doc/design_review.rst).
+Verdict: SIGNOFF OPEN (every failure on signoff/pending with its figure and reason).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Delay-line span, code 0 to 127, each corner at -40 and 85 C (extracted layout) | at least 1.6 | 1.8443 | ns | ff_hot temp=85 | 1.8443 | 2.8657 | met | extracted line; rx, bias, pd schematic |
-| DNL at every major carry (codes 16k-1 to 16k), 20 mismatch samples (extracted layout) | at least -1 | -0.12726 | LSB | tt sample 7 | -0.12726 | 0.036611 | met | extracted line; rx, bias, pd schematic |
+| Delay-line span, code 0 to 127, each corner at -40 and 85 C (extracted layout) | at least 1.6 | 1.82 | ns | ff_hot temp=85 | 1.82 | 2.8932 | met | extracted line; rx, bias, pd schematic |
+| DNL at every major carry (codes 16k-1 to 16k), 20 mismatch samples (extracted layout) | at least -1 | -0.19185 | LSB | tt sample 1 | -0.19185 | 0.11898 | met | extracted line; rx, bias, pd schematic |
 | Updates from preset until the code stays within 1 LSB of a 6 LSB bench offset | at most 10 | 5 | updates | tt | 5 | 5 | met | transistors: extracted line; rx, bias, pd schematic |
-| Mean locked code shift over 1.08 to 1.32 V at typical | at most 3 | 1 | LSB | tt | 1 | 1 | met | transistors: extracted line; rx, bias, pd schematic |
+| Mean locked code shift over 1.08 to 1.32 V at typical | at most 3 | 2 | LSB | tt | 2 | 2 | met | transistors: extracted line; rx, bias, pd schematic |
 | Code excursion from the quiet code, 50 mV pp 10 MHz square on the supply, 12 updates | at most 2 | 1 | LSB | tt | 1 | 1 | met | transistors: extracted line; rx, bias, pd schematic |
-| Locked-code standard deviation with bang-bang dither (model) | at most 0.8 | 0.65324 | LSB | ff_hot | 0.57182 | 0.65324 | met | model (on block runs: extracted line, schematic rx, bias, pd) |
-| Supply current, locked, at typical | at most 3.6 | 3.437 | mA | tt | 3.437 | 3.437 | met | transistors: extracted line; rx, bias, pd schematic |
-| Locked-code drift over -40 to 85 C at typical (stretch) | at most 4 | 2 | LSB | tt | 2 | 2 | met (stretch) | transistors: extracted line; rx, bias, pd schematic |
-| Receiver-pair skew sigma at 100 mV peak under mismatch (stretch) | at most 3 | 1.1398 | LSB | tt, sigma of 20 samples | 1.1398 | 1.1398 | met (stretch) | transistors: extracted line; rx, bias, pd schematic |
-| Mean locked code within 1 LSB of the code the bench's sensor delay calls for, at typical | at most 1 | 0 | LSB | tt | 0 | 0 | met | transistors: extracted line; rx, bias, pd schematic |
-| Mean locked code within 1 LSB of the code the bench's sensor delay calls for, every corner | at most 1 | 0.5 | LSB | ss_cold | 0 | 0.5 | met | transistors: extracted line; rx, bias, pd schematic |
-| Replica-bias loop phase margin | at least 45 | 80.041 | deg | ss_cold | 80.041 | 83.277 | met | transistors: extracted line; rx, bias, pd schematic |
-| Bias generator settled to 1 % after the supply ramp | at most 1000 | 199.02 | ns | ss_cold | 121.76 | 199.02 | met | transistors: extracted line; rx, bias, pd schematic |
-| Both receivers toggling at the input period, duty 40 to 60 %, after the supply ramp | at most 1000 | 163.91 | ns | ss_cold | 7.2107 | 163.91 | met | transistors: extracted line; rx, bias, pd schematic |
-| Model's mean locked code against the transistors' at the same corner | at most 1 | 0.58081 | LSB | ff_hot | 0.041891 | 0.58081 | met | model (on block runs: extracted line, schematic rx, bias, pd) |
+| Locked-code standard deviation with bang-bang dither (model) | at most 0.8 | 0.67788 | LSB | ss_cold | 0.62865 | 0.67788 | met | model (on block runs: extracted line, schematic rx, bias, pd) |
+| Supply current, locked, at typical | at most 3.6 | 3.5569 | mA | tt | 3.5569 | 3.5569 | met | transistors: extracted line; rx, bias, pd schematic |
+| Locked-code drift over -40 to 85 C at typical (stretch) | at most 4 | 6 | LSB | tt | 6 | 6 | missed (stretch) | transistors: extracted line; rx, bias, pd schematic |
+| Receiver-pair skew sigma at 100 mV peak under mismatch (stretch) | at most 3 | 1.1762 | LSB | tt, sigma of 20 samples | 1.1762 | 1.1762 | met (stretch) | transistors: extracted line; rx, bias, pd schematic |
+| Mean locked code within 1 LSB of the code the bench's sensor delay calls for, at typical | at most 1 | 0.5 | LSB | tt | 0.5 | 0.5 | met | transistors: extracted line; rx, bias, pd schematic |
+| Mean locked code within 1 LSB of the code the bench's sensor delay calls for, every corner | at most 1 | 0.5 | LSB | tt | 0.5 | 0.5 | met | transistors: extracted line; rx, bias, pd schematic |
+| Replica-bias loop phase margin | at least 45 | 80.054 | deg | ss_cold | 80.054 | 81.867 | met | transistors: extracted line; rx, bias, pd schematic |
+| Bias generator settled to 1 % after the supply ramp | at most 1000 | 132.51 | ns | ss_cold | 51.458 | 132.51 | met | transistors: extracted line; rx, bias, pd schematic |
+| Both receivers toggling at the input period, duty 40 to 60 %, after the supply ramp | at most 1000 | 163.91 | ns | ss_cold | 7.2105 | 163.91 | met | transistors: extracted line; rx, bias, pd schematic |
+| Model's mean locked code against the transistors' at the same corner | at most 1 | 1 | LSB | tt | 0 | 1 | met | model (on block runs: extracted line, schematic rx, bias, pd) |
 | Self-checking logic bench against its reference model (Icarus) | at most 0 | 0 | failures | tt | 0 | 0 | met | RTL |
 | Outputs that are x or z after reset (Icarus) | at most 0 | 0 | outputs | tt | 0 | 0 | met | RTL |
-| Worst setup slack, slow corner, 5 % derate, routed | at least 0 | 0.7277 | ns | tt | 0.7277 | 0.7277 | met | routed (ORFS) |
-| Worst hold slack, fast corner, 5 % derate, routed | at least 0 | 0.1693 | ns | tt | 0.1693 | 0.1693 | met | routed (ORFS) |
+| Worst setup slack, slow corner, 5 % derate, routed | at least 0 | 0.3883 | ns | tt | 0.3883 | 0.3883 | met | routed (ORFS) |
+| Worst hold slack, fast corner, 5 % derate, routed | at least 0 | 0.1805 | ns | tt | 0.1805 | 0.1805 | met | routed (ORFS) |
 | Detailed-router violations | at most 0 | 0 | violations | tt | 0 | 0 | met | routed (ORFS) |
 | Code at the 9th update after a release at code 0 against a sensor calling for 126 (S1) | at least 9 | 65 | code | ss_cold | 65 | 65 | met | transistors: extracted line; rx, bias, pd schematic |
-| Delay-cell tail Vds - Vdsat at the low level, .op (R5) | at least 50 | 82.531 | mV | ss_cold | 82.531 | 401.8 | met | schematic (bias, one cell) |
-| Share of the cell current in the load's diode half at the low level, .op (R5) | at least 30 | 38.154 | % | ss_cold | 38.154 | 55.658 | met | schematic (bias, one cell) |
-| Replica error amplifier's tail \|Vds\| - \|Vdsat\|, .op (R5, S2) | at least 50 | 153.98 | mV | ss_cold | 153.98 | 225.9 | met | schematic (bias, one cell) |
-| Tail-copy over tail current, change from 1.08 to 1.32 V, .op (R1) | at least -0.5, at most 0.5 | -0.057677 | % | ss_cold | -0.057677 | -0.031795 | met | schematic (bias, one cell) |
+| Delay-cell tail Vds - Vdsat at the low level, .op (R5) | at least 50 | 55.439 | mV | ss_cold | 55.439 | 418.32 | met | schematic (bias, one cell) |
+| Share of the cell current in the load's diode half at the low level, .op (R5) | at least 30 | 48.915 | % | ss_cold | 48.915 | 49.465 | met | schematic (bias, one cell) |
+| Replica error amplifier's tail \ | Vds\ | - \ | Vdsat\ | , .op (R5, S2) | at least 50 | 193.82 | mV | ss_cold | 193.82 | 206.88 | met | ss_cold |
+| Replica's tail copy over a cell tail's current, change from 1.08 to 1.32 V, .op (R1) | at least -0.5, at most 0.5 | 0.0017675 | % | ff_hot | -2.7053e-06 | 0.0017675 | met | schematic (bias, one cell) |
+| Cell tail current over iref, change from 1.08 to 1.32 V, .op (R1, C10) | at least -0.5, at most 0.5 | 0.73222 | % | ss_cold | 0.69666 | 0.73222 | missed | schematic (bias, one cell) |
 | Arbiter time offset with its drivers, sigma of 20 mismatch samples, in LSB of the tt line (stretch: the model takes it) | at most 0.33 | 0.1839 | LSB | tt, sigma of 20 samples | 0.1839 | 0.1839 | met (stretch) | schematic (pd with its drivers) |
-| Supply slope of a - b at code 64, inside the supply range of each corner, each corner at -40 and 85 C (R1) | at least -0.15, at most 0.15 | 0.4516 | ps/mV | ss_cold temp=-40 | 0.0132 | 0.4516 | missed | transistors: extracted line; rx, bias, pd schematic |
-| Path difference a - b at the arbiter, sense channel 100 to 200 mV peak, override at code 64 | at most 1 | 0.48422 | LSB | tt | 0.48422 | 0.48422 | met | transistors: extracted line; rx, bias, pd schematic |
-| One receiver's delay at 100 mV minus at 400 mV peak (single-ended, 50 ohm), in LSB of the corner, nominal | at most 1 | 0.5009 | LSB | tt | 0.070899 | 0.5009 | met | schematic rx, extracted line as load |
+| Supply slope of a - b, the worst of codes 8, 64 and 120, inside the supply range of each corner, each corner at -40 and 85 C (R1) | at least -0.15, at most 0.15 | -0.2412 | ps/mV | tt temp=-40 | -0.2412 | -0.1258 | missed | transistors: extracted line; rx, bias, pd schematic |
+| Path difference a - b at the arbiter, sense channel 100 to 200 mV peak, the worst of codes 8, 64 and 120, at -40 and 85 C (the dcdl bench's runs for the span and supply rows) | at most 1 | 0.68082 | LSB | tt temp=85 | 0.61337 | 0.68082 | met | transistors: extracted line; rx, bias, pd schematic |
+| One receiver's delay at 100 mV minus at 400 mV peak (single-ended, 50 ohm), in LSB of the corner, nominal | at most 1 | 0.50496 | LSB | tt | 0.066889 | 0.50496 | met | schematic rx, extracted line as load |
 | The same delay difference (signed) over 20 fixed-seed mismatch samples at typical, sigma | at most 0.33 |  | LSB |  |  |  | not measured | schematic rx, extracted line as load |
 
 The drawn line alone (signoff/dcdl.toml, same run: zero DRC errors, LVS match, extraction;
-SIGNOFF PASS): span 1.8017 ns worst (ff_hot 85 C), up to 2.9162 ns (ss_cold).
+SIGNOFF PASS): span 1.7523 ns worst (ff_hot 85 C), up to 2.8111 ns. The corner splits
+(signoff/splits.toml, same run, SIGNOFF PASS): span 2.1279 ns worst (ff_wcs 85 C), up to
+2.3574 ns; tail headroom 56.2 mV and diode share 48.8 % worst (ss_bcs); amplifier headroom
+193.5 mV; replica phase margin 80.0 deg worst (ss_bcs).
 
-Beside the rows, the model at each corner (bench model, same run; LSB 18.50 / 22.63 /
-14.58 ps at tt / ss_cold / ff_hot):
+Beside the rows, the model at each corner (bench model, same run; LSB 18.61 / 22.93 /
+14.39 ps at tt / ss_cold / ff_hot). The model predicts each lock from the blocks alone
+(four line runs from code 0, each receiver at its amplitude, the twin and output stage,
+the arbiter's offset); the whole top locks at two sensor delays fixed in the bench, each
+from the override three codes below the model's code:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code_sigma_lsb (quiet supply: dither, jitter estimate, static offset at one sigma) | 0.578 | 0.572 | 0.653 |
-| code_sigma_ripple_lsb (the ripple row's square added; not a row) | 0.749 | 0.587 | 0.669 |
-| model_mean_code / transistors' mean code (4 updates) | 69.96 / 70 | 69.93 / 69.5 | 70.08 / 69.5 |
-| agreement_lsb | 0.04 | 0.43 | 0.58 |
-| model_mean_code_table (the bit-weight table not anchored; not a row) | 70.44 | 70.56 | 70.90 |
-| table_check_lsb (bit-weight table against the measured 63 and 127) | 1.57 | 0.85 | 1.07 |
+| sensor delays, low / high (ps, fixed in model/run_model.py) | 1880 / 3190 | 2040 / 3660 | 1740 / 2780 |
+| model's code / transistors' mean code, low delay | 28.5 / 27.5 | 25.5 / 25.5 | 32.5 / 31.5 |
+| model's code / transistors' mean code, high delay | 97.5 / 96.5 | 95.5 / 95.5 | 103.5 / 103.5 |
+| agreement_lsb, low / high (row: the larger, at most 1) | 1 / 1 | 0 / 0 | 1 / 0 |
+| code_sigma_lsb (quiet supply: dither, jitter estimate, static offset at one sigma; the larger of the two delays) | 0.669 | 0.678 | 0.629 |
+| code_sigma_ripple_lsb (the ripple row's square added; not a row) | 0.522 | 0.547 | 0.563 |
+| table_check_lsb (the table against the line measured at 63, 95, 127) | 0.45 | 0.48 | 0.64 |
 | err_quant_lsb | 0.289 | 0.289 | 0.289 |
-| err_skew_rx_lsb (receiver pair, 1 sigma of 8 samples) | 0.97 | 1.57 | 0.84 |
+| err_skew_rx_lsb (receiver pair, 1 sigma of 8 samples) | 0.87 | 1.55 | 0.85 |
 | err_skew_pd_lsb (arbiter, 1 sigma of 8 samples) | 0.12 | 0.22 | 0.11 |
-| err_ampm_lsb (sense channel 6 dB up, signed) | -0.48 | -1.32 | -0.68 |
-| err_supply_static_lsb (slope x 240 mV) | 1.79 | 4.84 | 0.21 |
-| err_supply_ripple_lsb (slope x 25 mV) | 0.19 | 0.50 | 0.02 |
-| err_jitter_est_lsb (estimate from .noise) | 0.23 | 0.17 | 0.30 |
-| jitter estimate, receiver at 100 / 200 mV peak (ps rms, from .noise) | 3.31 / 1.66 | 3.09 / 1.54 | 3.66 / 1.83 |
-| jitter estimate, one delay stage (ps rms, from .noise) | 0.68 | 0.50 | 0.52 |
+| err_ampm_lsb (sense channel 6 dB up, signed) | -0.48 | -1.29 | -0.69 |
+| err_supply_static_lsb (slope x 240 mV) | 3.06 | 1.91 | 1.59 |
+| err_supply_ripple_lsb (slope x 25 mV) | 0.32 | 0.20 | 0.17 |
+| err_jitter_est_lsb (estimate from .noise) | 0.23 | 0.18 | 0.31 |
+| jitter estimate, receiver at 200 / 100 mV peak (ps rms, from .noise) | 1.66 / 3.31 | 1.54 / 3.09 | 1.83 / 3.66 |
+| jitter estimate, one delay stage (ps rms, from .noise) | 0.70 | 0.76 | 0.62 |
+
+The agreement reads 1 LSB, the row's limit, at the low delay at tt and ff_hot: the
+transistors lock one code below the model there (the model reads a - b low near code 30
+by at least 0.2-0.4 LSB; the cause is not found: the arbiter's loading by its state is
+the candidate, doc/design_notes.md).
 
 ## Curves
 
-Made by `make datasheet-plots` (scripts/datasheet_plots.py) from the logs of the CI run of 2026-12-23 01:38-02:01 (figures named in each plot's title as "CI run 2026-12-23 01:38");
-the receiver's curve from `make datasheet-runs` (bench rx_sweep), run 2026-12-23 01:39-01:58 at tt, ss_cold and ff_hot on the same commit (beside the CI run, one more ngspice process on the machine).
+Made by `make datasheet-plots` (scripts/datasheet_plots.py) from the logs of the CI run of
+2026-12-23 09:01-09:31 (named in each plot's title as "CI run 2026-12-23 09:01"), except
+the receiver's curve, from `make datasheet-runs` (bench rx_sweep) of 2026-12-23 01:39-01:58
+at tt, ss_cold and ff_hot on the bias generator before its revision 3 (not run again; the
+receiver did not change).
 
 ![Delay against code](datasheet_delay_code.png)
 
-The path difference a - b at the arbiter against the override code, from code 0, at the
-three corners (bench model's line run: codes 0, 2^k, 63, 64, 70 and 127, each held two
-periods; extracted line, schematic receivers). The slope is the LSB of the corner.
+The line's delay (the reference receiver's output rp to the arbiter input a) against the
+code, from code 0, at the three corners (bench model's four line runs on the blocks
+without the logic: codes 0, 1, 2, 4, every eighth code to 120, 63, 95 and 127, each held
+two periods; extracted line, schematic receivers). The slope is the LSB of the corner.
 
 ![DNL at the carries](datasheet_dnl.png)
 
@@ -144,12 +164,14 @@ two LSB (DNL +1 to +1.2): the line is monotonic there but coarser by one step.
 ![Lock from preset](datasheet_lock.png)
 
 The code after each update from preset (64) against a sensor set for code 70 (bench loop,
-each corner): one code an update (50 ns), then the two-code cycle of the bang-bang law.
+each corner, 10 updates): one code an update (50 ns), then the two-code cycle of the
+bang-bang law; the lock is the mean of the four updates from the code's turn.
 
 ![Code under supply ripple](datasheet_ripple.png)
 
 The code after each update with a 50 mV pp, 10 MHz square on the supply, released from
-the quiet code 64 through the override (bench ripple, each corner).
+the quiet code 64 through the override (bench ripple, each corner), each step of the
+square 1 ns before a decision, the worst of the phases swept (doc/budgets.md).
 
 ![Receiver delay against amplitude](datasheet_rx_amplitude.png)
 
@@ -173,48 +195,49 @@ static offset at one sigma.
 ## What is not met, and open items
 
 Each is on signoff/pending with its figure and reason; the attempts are in doc/attempts/.
+Figures are from the CI run named under "Characteristics" unless a line names another.
 
 - **supply_slope** (the project's row, |slope of a - b| at most 0.15 ps/mV at every corner
-  at -40 and 85 C): missed at -40 C, 0.45 ps/mV at ss_cold (0.26 at tt, 0.17 at ff_hot);
-  met at 85 C. The receivers and the output stages cancel; what is left is the line's
-  seven stages more than the twin's one, whose tail current follows vdd. The
+  at -40 and 85 C, the worst of codes 8, 64 and 120): missed at every point but ff_hot
+  85 C. The bias generator's revision 3 took away the part that grew with the code (the
+  cells' current followed vdd); what is left is the twin, a stage driven by the receiver's
+  CMOS edges (its tail node falls by about vdd / 2 at each edge), against the line's seven
+  CML-driven stages, which speed up with vdd at a fixed current and swing. The
   specification's own supply row (at most 3 LSB over 1.08-1.32 V at tt) is met with
-  1 LSB; the model's static supply term is 4.8 LSB at ss_cold (not a row of the
-  specification, which sets that row at tt). Three attempts: doc/attempts/supply_slope.md.
+  2 LSB. Six attempts: doc/attempts/supply_slope.md.
+- **r1_tail_current** (the project's row, the cell current over iref within 0.5 % over
+  1.08-1.32 V): 0.70-0.73 %; I_b's cascode leaves its copy's drain moving 9 mV over the
+  range. Four scratch attempts: doc/attempts/supply_slope.md, attempt 5.
+- **Output stages' match** (out_a - out_b within 0.05 ps/mV at the three codes): met at tt
+  and ff_hot, missed at ss_cold -40 C (up to 0.11 ps/mV): the twin's output and t8 are not
+  the same edge.
 - **rx_ampm_mismatch** (the project's row, sigma of the 100-to-400 mV delay difference over
-  20 mismatch samples at tt, at most 0.33 LSB): no figure. In 4 of 20 samples the
-  receiver's offset servo is still moving at 12.5 ns, past the bench's 2 ps guard; the
-  16 that settle give 0.36 LSB (biased). The nominal row rx_ampm is met at every corner
-  (0.50 LSB worst). Five attempts: doc/attempts/rx_ampm.md; the cure needs a new front
-  end (an input offset that is small without a slow loop), for a plan review.
+  20 mismatch samples at tt, at most 0.33 LSB): no figure; in 3 of 20 samples the
+  receiver's offset servo is still moving at 12.5 ns, past the bench's 2 ps guard. The
+  nominal row rx_ampm is met at every corner. Five attempts: doc/attempts/rx_ampm.md; the
+  next receiver (Revision 3 item 4) is to close it.
+- **temp_drift** (stretch, at most 4 LSB over -40 to 85 C at tt): 6 LSB, from 2 before the
+  bias generator's revision 3: the swing, the load's own Vsg at a fixed current, falls
+  about 5 % from -40 to 85 C.
 - **The model fault** (a planted circuit slip that fails a row of the model): the
-  receiver coupling slip fails code_sigma at ff_hot (0.99 LSB) but stops one ss_cold
-  mismatch sample's receiver, so the row errors there and signoff does not count it as
-  caught; it is kept as a listed miss. Five attempts: doc/attempts/fault_circuit_model.md.
-  The four other planted faults (a tail copy's length, the arbiter's precharge length,
-  the logic's rail compares, a layout via) are caught.
-- **ampm_shift at the other corners**: a row at tt only (0.48 LSB); the dcdl bench reads
-  -1.31 LSB at ss_cold -40 C (signed), measured before the receivers' start-up is over.
+  receiver coupling slip is kept as a listed miss (one ss_cold mismatch sample's receiver
+  stops and the model errors there). The other planted faults (the replica's tail copy's
+  length, the arbiter's precharge length, the logic's rail compares, a layout via) are
+  caught.
+- **ampm_shift at the other corners**: a row at tt (-40 and 85 C: 0.68 LSB worst); bench
+  dcdl reads up to 1.35 LSB at ss_cold -40 C (the receiver).
 - **Crossings** (each block's shortest bench at ss 1.08 V 85 C, ff 1.08 V 85 C, ss -40 C
-  with bcs passives, ff 85 C with wcs passives; doc/budgets.md): the load's diode share
-  12.9 % at ss -40 C bcs (against 30 %); at ff 85 C wcs the replica loop is at its limit
-  and the span falls to 1.24 ns at -40 C (the specification's 1.6 ns); rx_ampm -1.77 and
-  +1.57 LSB at those two. The swing follows the resistor corner while the load's diode
-  follows the PMOS corner.
+  with bcs passives, ff 85 C with wcs passives; signoff sim, 2026-12-23, doc/budgets.md):
+  span 1.83-2.70 ns, diode share 48.8-49.6 %, phase margin 80-82 deg; the supply slope is
+  missed at all four; ampm_shift 2.69 LSB at ss -40 C bcs and 1.47 LSB at ff 1.08 V 85 C;
+  I_b's cascode runs in its linear region at ss 1.08 V 85 C.
 - **Receiver servo** (review W1, W4): settled nominally at every corner, not under
   mismatch; its stability from a step response is not shown.
-- **replica_step** (review R3's cross-check): a supply step's overshoot cannot resolve a
-  margin above 76.3 deg (80-83 deg by double injection); no row
-  (doc/attempts/replica_step.md).
-- **Tap loading**: the extracted line's code-127 delay at ss_cold -40 C is 5.31 ns; with
-  the logic's code arriving 1.27 ns after the clock at the slow Liberty corner, the first
-  reference edge after an update can enter the line before the array has switched. The
-  loop decides in period 7, six periods later; no bench exercises high codes there
-  except override_stick.
-- **Under the ripple square**, a - b swings about -71 to +37 ps at ss_cold while the code
-  moves 1 LSB: the square is locked to the bench clock, so each decision sees one of two
-  fixed phases of it; a sweep of that phase was not run.
+- **replica_step** (review R3's cross-check): on the bias generator's revision 3 the supply
+  step moves vrep and vbp together; the deck has no signal and no row.
+- **Tap loading**: the extracted line's delay at code 127 at ss_cold -40 C is about 5.3 ns;
+  the first reference edge after an update at high codes can enter the line before the
+  array has switched; the loop decides in period 7, six periods later.
+- **Not built**: the next receiver (review X1: a no-input row with seeded noise) and the
+  second sense channel (X3).
 - The jitter figures are estimates from .noise at an operating point, not transient noise.
-- The receivers, bias and arbiter are simulated as schematics with estimated wire loads;
-  only the delay line is drawn and extracted. The logic is routed (ORFS) but its layout
-  is not merged with the analog blocks.
