@@ -68,7 +68,7 @@ def deck():
         "* carry_dnl_lsb, the worst (lowest) of the seven. Each da starts at -1 (a failed meas",
         "* keeps the value it had), and is set to -1 when rp's edge is missing or a's comes",
         "* after the next code's step (an edge still in the line at the step), so the run",
-        "* stops with an ERROR line; dmax bounds every da by one period less the lead.",
+        "* stops with an ERROR line; dmax bounds every da by one period less the code step's advance.",
         "* After a step of the code the line settles in two parts: the switches and taps",
         "* within about 2 ns, the bias loop over tens of ns (read in the first period after",
         "* the step, a carry's DNL at tt moved by up to 0.3 LSB; in the second, about 0.1).",

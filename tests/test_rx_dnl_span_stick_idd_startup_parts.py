@@ -120,7 +120,7 @@ def test_rx_deck_reads_each_pair_at_its_code():
     it at tt) and their sp edges (within 0.5 ns: the row's limit is 3 LSB, about 60 ps)
     come before tcode; a's code-0 edge (at most 4 ns after its crossing at r1's period)
     too; the code-127 crossing, the first 1.5 ns after tcode, leaves one period less the
-    code lead for a's edge inside the run (lib/rx_skew.ctl checks the edges themselves)."""
+    code step's advance for a's edge inside the run (lib/rx_skew.ctl checks the edges themselves)."""
     deck = (ROOT / "benches" / "rx.sp").read_text()
     per = 6.25
     tskew = float(re.search(r"^set tskew = (\S+)$", deck, re.M)[1]) * 1e9
@@ -227,7 +227,7 @@ def dnl_deck_faults(deck, gen):
     """What is wrong in a dcdl_dnl deck: each code that lib/carry_dnl.ctl reads must be
     measured once, from rp's first rise after half a period before a rising crossing of
     the bench clock to a's next rise, refused when a's edge comes after the next code's
-    step (one period less the lead after the crossing), with the code held from a period
+    step (one period less the step's advance after the crossing), with the code held from a period
     before the crossing until that step, inside the run."""
     faults = []
     bits = pwl_bits(deck)
