@@ -4,8 +4,8 @@
   places every edge at a known time);
 - benches/lib/bisect_dt.ctl: the pd_offset bench's turn-over of the arbiter's decision
   (tests/cases/bisect_fake.sp, a stand-in arbiter that turns over at a known dt);
-- benches/lib/lock_mean.ctl and code_spread.ctl: loop_supply's code_shift_lsb and
-  loop_temp's code_drift_lsb (tests/cases/lock_spread_seq.sp, three code sequences, each
+- benches/lib/lock_mean.ctl and code_spread.ctl: loop_temp's code_drift_lsb (lock_mean.ctl
+  also gives each of loop_supply's means) (tests/cases/lock_spread_seq.sp, three code sequences, each
   with the code its run started from), and benches/lib/lock_start.ctl, the code each of
   those runs starts from (tests/cases/lock_start_fake.sp, edges placed by code);
 - benches/lib/excursion.ctl: ripple's code_excursion_lsb (tests/cases/excursion_seq.sp);
@@ -223,12 +223,11 @@ def test_lock_start_missing_edge_or_negative_lsb_fails(tmp_path, defines):
     assert figure(r.stdout, "pe") is None and figure(r.stdout, "start") is None, r.stdout
 
 
-@pytest.mark.parametrize("deck, var", [("loop_supply.sp", "vdd"), ("loop_temp.sp", "temp")])
-def test_supply_and_temp_benches_start_each_run_at_its_lock(deck, var):
+def test_temp_bench_starts_each_run_at_its_lock():
     # Each condition but the calibration's finds its lock first (lib/lock_start.ctl with the
     # line's step from the probe at 72) and starts its run there; every run's mean is
     # lib/lock_mean.ctl's, with start set to the run's override code.
-    text = (ROOT / "benches" / deck).read_text()
+    text = (ROOT / "benches" / "loop_temp.sp").read_text()
     control = text[text.index(".control"):text.index(".endc")]
     lines = [ln.strip() for ln in control.splitlines()]
     assert lines.count(".include lib/lock_start.ctl") == 2
