@@ -40,12 +40,13 @@ build/gds/dcdl.gds: layout/dcdl.py
 	$(KPYTHON) layout/dcdl.py
 
 # Magic's extraction of the drawn line (signoff extract), then its simulation view: the
-# fingers of each transistor merged, the layout's dummies left out (layout/merge_extracted.py).
+# fingers of each transistor merged, the layout's dummies left out, each isolated well's junction
+# added from the GDS (layout/merge_extracted.py).
 # Both configurations simulate this netlist (their dcdl cell's `extracted` key).
 build/pex/dcdl_sim.spice: build/gds/dcdl.gds layout/merge_extracted.py $(wildcard spice/dcdl*.spice) signoff/dcdl.toml
 	signoff extract signoff/dcdl.toml dcdl -D dcdl_sim=""
 	mkdir -p build/pex
-	$(PYTHON) layout/merge_extracted.py build/extracted/dcdl.spice $@
+	$(KPYTHON) layout/merge_extracted.py build/extracted/dcdl.spice $@ build/gds/dcdl.gds
 
 layout-png: build/gds/dcdl.gds
 	$(KPYTHON) layout/dcdl_png.py
@@ -76,7 +77,7 @@ outside-ci: all
 CROSSINGS := ss_hot_lowv ff_hot_lowv ss_cold_bcs ff_hot_wcs
 crossings: all
 	for c in $(CROSSINGS); do \
-	  for b in bias_op replica rx_ampm pd_offset dcdl; do \
+	  for b in bias_op replica booster rx_ampm pd_offset dcdl; do \
 	    signoff sim crossings/davit_cross.toml $$b --corner $$c --samples 0 || exit 1; \
 	  done; \
 	done

@@ -17,7 +17,11 @@
 *   ea_tail_headroom_mv  error amp tail |Vds| - |Vdsat|
 *   ea_bias_ua       the error amp's bias-branch current (XEB, the mirror's cascoded copy)
 *   ib_ua            I_b, the vbp reference's current (XBN, the mirror's cascoded copy)
-*   ib_headroom_mv   its cascode XBC's Vds - Vdsat (PSP vdss)
+*   ib_headroom_mv   its cascode XBC's Vds - Vdsat (PSP vdss; negative: linear region,
+*                    where the booster still holds the copy's drain)
+*   bd_d1_mv         the copy's drain less M1's, which the booster holds (its offset)
+*   bst_out_headroom_mv  the booster's output-side PMOS XGA |Vds| - |Vdsat|
+*   bst_bias_ua      the booster's tail current (XGT)
 *   xpo_headroom_mv  the error amp's PMOS output device XPO |Vds| - |Vdsat| (review Y4)
 *   xna2_headroom_mv its NMOS output device XNA2 Vds - Vdsat, whose drain is vbn (Y3)
 *   m1_vds_v, m1_headroom_mv   the mirror input device's Vds, and Vds - Vdsat (PSP vdss)
@@ -75,6 +79,9 @@ let m1hr = 1000 * (m1vds - @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss])
 let mchr = 1000 * (@n.xdut.xcore.xmc.nsg13_lv_nmos[vds] - @n.xdut.xcore.xmc.nsg13_lv_nmos[vdss])
 let ibu = 1e6 * @n.xdut.xcore.xbn.nsg13_lv_nmos[ids]
 let ibhr = 1000 * (@n.xdut.xcore.xbc.nsg13_lv_nmos[vds] - @n.xdut.xcore.xbc.nsg13_lv_nmos[vdss])
+let bdd1 = 1000 * (v(xdut.xcore.bd) - v(xdut.xcore.d1))
+let bsthr = 1000 * (abs(@n.xdut.xcore.xga.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xga.nsg13_lv_pmos[vdss]))
+let bstb = 1e6 * abs(@n.xdut.xcore.xgt.nsg13_lv_pmos[ids])
 let xpohr = 1000 * (abs(@n.xdut.xcore.xpo.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xpo.nsg13_lv_pmos[vdss]))
 let xnahr = 1000 * (@n.xdut.xcore.xna2.nsg13_lv_nmos[vds] - @n.xdut.xcore.xna2.nsg13_lv_nmos[vdss])
 echo "swing_v = $&swing"
@@ -95,6 +102,9 @@ echo "m1_headroom_mv = $&m1hr"
 echo "mc_headroom_mv = $&mchr"
 echo "ib_ua = $&ibu"
 echo "ib_headroom_mv = $&ibhr"
+echo "bd_d1_mv = $&bdd1"
+echo "bst_out_headroom_mv = $&bsthr"
+echo "bst_bias_ua = $&bstb"
 echo "xpo_headroom_mv = $&xpohr"
 echo "xna2_headroom_mv = $&xnahr"
 * R1: the swing reference's tail copy against a cell's tail, and the mirror's ratio

@@ -44,21 +44,23 @@ from model import blocks  # noqa: E402
 
 SUPPLIES = (1.08, 1.32)   # the specification's supply range
 # The sensor delays (ps) and the code each calls for at 1.2 V, tt (the start of its
-# lock_start search; the figure does not depend on it). Chosen from the bench's own runs
-# (doc/budgets.md, "loop_supply's sensor delays").
+# lock_start search; the figure does not depend on it). Chosen on revision 4 from a scratch
+# run of lib/lock_start.ctl at 1.2 V, tt, at codes 30 to 124 (2026-12-23 21:43: 1797, 2429,
+# 3074, 3253, 3351, 3428, 3493 ps for codes 30, 64, 100, 110, 116, 120, 124), so that they
+# call for codes 36, 100, 115 (inside the small steps of codes 113-117) and 122; the locks
+# at 1.08 and 1.32 V stay at least two codes from code 127.
 SENSOR_PS = {
-    2060.0: 36,
-    3250.0: 100,
-    3520.0: 115,
-    3585.0: 118,
-    3660.0: 122,
+    1910.0: 36,
+    3075.0: 100,
+    3335.0: 115,
+    3460.0: 122,
 }
 LSB_GUESS_PS = 18.4   # the line's step at tt, for lock_start's first estimate only
 TREL_NS = 15.0        # the override's release: two clock periods after the clock runs
 N_UPD = 4             # updates after the release: lock_mean averages four
 STEP_PS = 50          # the largest transient step, as in the other loop benches
 RAIL_MARGIN = 1.5     # a mean closer than this to code 0 or 127 is refused
-LANES = 5
+LANES = 4
 
 MEAN = re.compile(r"^(t\d+ vdd \d\.\d+): mean locked code (" + blocks.NUMBER + r") \(updates",
                   re.M)

@@ -35,7 +35,7 @@
 Vdd vdd 0 {vdd}
 * bench reference current, 10 uA into the iref pin
 Iref vdd iref 10u
-Xdut iref vbna vbn vbp vdd 0 bias_core
+Xdut iref vbna vbn vbp vdd 0 bgn bgn bias_core
 * the block itself, unprobed, as the reference operating point
 Iref2 vdd iref2 10u
 Xblk iref2 vbn2 vbp2 vdd 0 bias

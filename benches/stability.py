@@ -20,14 +20,16 @@ ugf_mhz (the crossing that gave it), gain_margin_db (-20 log10 |T|, the least ov
 crossing of the negative real axis; if the phase never gets there inside the sweep, the
 value at the last frequency, a lower bound, with a note).
 
-Usage: stability.py [VINJ IINJ]; without arguments it reads replica_vinj.txt and
-replica_iinj.txt in $SIGNOFF_DIR (the run folder). Any missing, garbled or swapped file,
-a loop gain that is negative at the lowest frequency, or one that never crosses 0 dB
-ends with a message on stderr, exit status 1 and no figure.
+Usage: stability.py [NAME | VINJ IINJ]; with NAME (a word) it reads NAME_vinj.txt and
+NAME_iinj.txt in $SIGNOFF_DIR (the run folder), without arguments replica_vinj.txt and
+replica_iinj.txt there (bench replica; bench booster gives NAME booster). Any missing,
+garbled or swapped file, a loop gain that is negative at the lowest frequency, or one
+that never crosses 0 dB ends with a message on stderr, exit status 1 and no figure.
 """
 import cmath
 import math
 import os
+import re
 import sys
 
 MIN_ROWS = 10
@@ -157,15 +159,19 @@ def margins(f, T):
 def main(argv):
     if len(argv) == 3:
         vinj, iinj = argv[1], argv[2]
-    elif len(argv) == 1:
+    elif len(argv) <= 2:
         d = os.environ.get("SIGNOFF_DIR")
         if not d:
             print("stability.py: no files given and SIGNOFF_DIR is not set", file=sys.stderr)
             return 1
-        vinj = os.path.join(d, "replica_vinj.txt")
-        iinj = os.path.join(d, "replica_iinj.txt")
+        name = argv[1] if len(argv) == 2 else "replica"
+        if not re.fullmatch(r"\w+", name):
+            print(f"stability.py: {name!r} is not a run name", file=sys.stderr)
+            return 1
+        vinj = os.path.join(d, f"{name}_vinj.txt")
+        iinj = os.path.join(d, f"{name}_iinj.txt")
     else:
-        print("usage: stability.py [VINJ IINJ]", file=sys.stderr)
+        print("usage: stability.py [NAME | VINJ IINJ]", file=sys.stderr)
         return 1
     try:
         f, T = loop_gain(vinj, iinj)

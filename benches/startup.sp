@@ -7,7 +7,7 @@ startup: bias and receivers after a supply ramp, from all nodes at 0 V
 * Reference: first an .op of the same deck with vdd at the corner's value from t = 0 (vr0 =
 * 1), whose vbn and vbp are what the ramped run must reach (lib/bias_settle.ctl; within 2 %).
 * bias_ns (lib/bias_settle.ctl): the last time that vbn or vbp lies outside 1 % of its
-* value at the end of the run (400 ns), less the ramp's 100 ns; if that time is within
+* value at the end of the run (800 ns), less the ramp's 100 ns; if that time is within
 * 50 ns of the end the bias may still be moving, and the deck stops without figures; so it
 * does when the end values are not the operating point's.
 * rx_ns (lib/rx_toggle.ctl): the end of the last input period in which either receiver's
@@ -37,7 +37,10 @@ set vbp_ref = "$&vbp_op"
 set ref_tol = 0.02
 alterparam vr0=0
 reset
-tran 20p 400n uic
+* 800 ns: since vbn's 3.8 pF decoupling (spice/bias.spice, block 7) the replica loop's
+* amplifier slews vbn for longer (about 375 ns at tt and 555 ns at ss_cold after the ramp
+* in a scratch run of the bias with nine static cells; 82 and 124 ns without it).
+tran 20p 800n uic
 set tramp = 100e-9
 .include lib/bias_settle.ctl
 .include lib/rx_toggle.ctl

@@ -8,8 +8,10 @@ Floorplan (um; x to the right, y up; 11 slots of 24.5, 269.5 wide, -15 to 106 hi
   y -15..0      output row under slots 7-10 (x 185.5 to 251): clock driver, XOC, XOA | XOB,
                 XOD at a 14 um pitch, with XOB and XOD the mirror images of XOA and XOC
                 about the slot 8/9 boundary (a | b)
-  y 0..20.8     cells: vdd rail, loads, outn/vbp/outp lines, pair, inp/inn lines, tail, vbn,
-                vss rail; Metal3 jogs at each slot's left edge carry outputs to next inputs
+  y 0..20.8     cells: vdd rail, loads, outn/vbp/outp lines, pair (in its isolated p-well:
+                nBuLay under an NWell ring joined to the loads' well, one P+ tap in the
+                pair's middle gap onto the tail line), inp/inn lines, tail, vbn, vss rail;
+                Metal3 jogs at each slot's left edge carry outputs to next inputs
   y 21.6..91.6  capacitor array, one pitch of 3.5 in y: 20 rows of units, rows 0 and 19
                 dummies; per slot a column for outp (left) and one for outn (right), a switch
                 strip between them (switches beside their banks, vss rails, gate lines)
@@ -35,7 +37,7 @@ LY.dbu = 0.001
 L = {n: LY.layer(a, b) for n, (a, b) in dict(
     act=(1, 0), psd=(14, 0), poly=(5, 0), cont=(6, 0), nw=(31, 0), m1=(8, 0), v1=(19, 0), m2=(10, 0),
     v2=(29, 0), m3=(30, 0), v3=(49, 0), m4=(50, 0), v4=(66, 0), m5=(67, 0), tv1=(125, 0),
-    tm1=(126, 0), t1=(8, 25), t2=(10, 25), t3=(30, 25)).items()}
+    tm1=(126, 0), nbl=(32, 0), t1=(8, 25), t2=(10, 25), t3=(30, 25)).items()}
 MET = ['m1', 'm2', 'm3', 'm4', 'm5']
 VIA = ['v1', 'v2', 'v3', 'v4']
 
@@ -49,6 +51,7 @@ NROW = 20       # rows 0 and 19 are dummies
 # 0.3 um apart they coupled 8 fF a node in the first extraction.
 Y_VDD, Y_LOAD, Y_ON, Y_VBP, Y_OP, Y_PAIR = 0.5, 2.2, 5.1, 5.9, 6.7, 7.6
 Y_IP, Y_IN, Y_TAIL, Y_TLR, Y_VBN, Y_VSS = 11.6, 12.6, 13.2, 14.0, 19.1, 20.3
+ISO_GAP, ISO_RING = 0.45, 1.0   # the pair's isolated well: hole clearance, ring width
 # output row (below the cells)
 Y_OPM, Y_ONM = -1.2, -8.6                  # pmos top, nmos top
 OL = dict(d1=-4.2, o1=-4.8, o2=-5.4, out=-6.0, inp=-6.6, inn=-7.2, vbn=-7.8, t=-13.2)
@@ -173,6 +176,24 @@ def delay_cell(dummy):
         if dummy:
             dr = gt = sr
         mos(c, 'nmos', x0 + i * 2.86, Y_PAIR, 6, 0.25, 2, sr, dr, gt, True, i >= 2)
+    # the pair's isolated p-well (the pair's bulk on its common source, the tail node): a
+    # hole in an NWell ring over nBuLay, 0.45 um clear of the pair's active (nmosi.c: 0.39),
+    # the ring 1 um wide with nBuLay to its outer edge (nBuLay encloses the active by 1.45
+    # um, nmosi.b: 1.24; NWell-nBuLay ring 1 um, nmosi.d: 0.62; nBuLay 1.95 um from the
+    # tail's N+ active, NBL.e: 1.0), its lower side joined to the loads' NWell (vdd). One P+
+    # tap in the pair's middle gap (clear of both B devices' actives by 0.45 um) ties the
+    # well to the tail line; a tap at the middle keeps the hole, and so the well's junction
+    # to the ring (the kit's isolbox: about 42 fF at 0.85 V reverse bias, added to the
+    # simulation view by layout/merge_extracted.py), 25 % smaller than taps at its ends.
+    tap(c, 'p', xm - 0.2, Y_PAIR, xm + 0.2, Y_PAIR + 3.0)
+    vline(c, 'm1', xm, Y_PAIR + 3.0, Y_TAIL, 0.3, 0)
+    x0 = xm - (4 * 1.56 + 3 * 1.3) / 2
+    xh1, xh2, yh1, yh2 = x0 - ISO_GAP, 2 * xm - x0 + ISO_GAP, Y_PAIR - ISO_GAP, Y_PAIR + 3.0 + ISO_GAP
+    box(c, 'nw', xh1 - ISO_RING, 4.0, xh1, yh2 + ISO_RING)          # ring, left
+    box(c, 'nw', xh2, 4.0, xh2 + ISO_RING, yh2 + ISO_RING)          # right
+    box(c, 'nw', xh1 - ISO_RING, 4.0, xh2 + ISO_RING, yh1)          # lower, into the loads' well
+    box(c, 'nw', xh1 - ISO_RING, yh2, xh2 + ISO_RING, yh2 + ISO_RING)   # upper
+    box(c, 'nbl', xh1 - ISO_RING, yh1 - ISO_RING, xh2 + ISO_RING, yh2 + ISO_RING)
     # tail 48/1 ng 12, centred
     x0 = xm - 16.86 / 2
     dr, gt = ((Y_TAIL, False), (Y_VBN, True)) if not dummy else (VSS, VSS)

@@ -448,11 +448,18 @@ LOCK_TREL_NS = 15.0   # the override's release: two clock periods at least after
                       # 6.25 ns later)
 
 
+# The lock decks' largest step, below the logic view's 50 ps bridge edges: at 50p the
+# ss_cold low lock stopped on 'timestep too small' at the code bus's dac bridge 322 ns in
+# (revision 4, signoff run of 2026-12-23 22:07-22:42), where 40p (and 50p with
+# reltol 5e-4) ran through all eight updates with the same codes to update 5.
+LOCK_STEP_PS = 40
+
+
 def lock_deck(tsense_ps: float, start_code: int, n_upd: int
               ) -> tuple[str, list[str], list[str]]:
     """The transistors' lock at a sensor delay that the bench fixes: the whole top cell
     as the loop benches run it (lib/davit_bench.inc, the logic's d_cosim view, KLU with
-    rshunt, largest step 50p), the override at start_code until LOCK_TREL_NS, release,
+    rshunt, largest step LOCK_STEP_PS), the override at start_code until LOCK_TREL_NS, release,
     n_upd updates, each code read at upd's rise (lib/read_codes.ctl: `update k: code c`).
     No calibration: the sensor delay is the bench's constant, the start code the model's
     (the figure is lock_figure's)."""
@@ -471,7 +478,7 @@ def lock_deck(tsense_ps: float, start_code: int, n_upd: int
         ".option klu rshunt=1e12",
         ".save v(vdd) v(upd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)",
         ".control",
-        f"tran 50p {stop_ns:g}n",
+        f"tran {LOCK_STEP_PS}p {stop_ns:g}n",
         f"set nupd = {n_upd}",
         f"set tfrom = {LOCK_TREL_NS:g}e-9",
         f".include {ROOT}/benches/lib/read_codes.ctl",

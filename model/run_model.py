@@ -45,9 +45,12 @@ SOURCE_PK_REF_V = 0.4     # the bench source behind 50 ohm: 200 mV peak at the r
 SOURCE_PK_SENSE_V = 0.2   # 100 mV peak at the sense pin
 
 # The bench's two sensor delays at each corner (ps): the SAW line's delay in
-# lib/bench_sources.inc, fixed here, not calibrated on the transistors. Each calls for a
-# code near 30 and near 100 at its corner (chosen from the model's own line runs,
-# SENSOR_NOTE); the transistors lock at it from LOCK_BELOW codes under the model's code.
+# lib/bench_sources.inc, fixed here, not calibrated on the transistors. Each was chosen to
+# call for a code near 30 and near 100 at its corner (the model's own line runs,
+# SENSOR_NOTE); since the cells' isolated wells (revision 4) the line is faster and they
+# call for codes near 34 and 106 (the model's 34.5 / 106.5 at tt, 37.5 / 110.5 at ff_hot:
+# signoff run of 2026-12-23 22:07-22:42), inside LOCK_CODE_MIN .. LOCK_CODE_MAX. The
+# transistors lock at each from LOCK_BELOW codes under the model's code.
 SENSOR_NOTE = ("line runs of this bench, extracted line, 2026-12-23: codes 30.5 and 100.5 "
                "called for 1880 / 3192 ps at tt, 2044 / 3659 ps at ss_cold, 1742 / 2778 ps "
                "at ff_hot")

@@ -16,8 +16,15 @@
 * Vgs 0.655 V at 6/0.13, 0.524 V at 12/0.25, 0.505 V at 12/0.35. Here Vgs(I/2) at the
 * differential crossing is 0.472 V (tt), 0.523 V (ss_cold); 3 um2 of gate for matching;
 * the cost is input capacitance (most of the longer code-0 delay).
-XM1 outn inp tail vss sg13_lv_nmos w=12u l=0.25u ng=4
-XM2 outp inn tail vss sg13_lv_nmos w=12u l=0.25u ng=4
+* Bulk on the tail (the pair's common source), in an isolated p-well (nBuLay under an
+* NWell ring at vdd, drawn in layout/dcdl.py): with the bulk on the substrate the pair's
+* source-bulk voltage (the tail node, about vdd - 0.8 V) followed vdd, and its body effect
+* made each CML-driven stage 1.7 ps faster over 1.08-1.32 V at code 0 and the CMOS-driven
+* first stage and twin 6-16 ps slower (scratch runs on the extracted line at tt,
+* doc/attempts/supply_shift.md). The well's junction to the ring, on the tail node, is in
+* the simulation view (layout/merge_extracted.py).
+XM1 outn inp tail tail sg13_lv_nmos w=12u l=0.25u ng=4
+XM2 outp inn tail tail sg13_lv_nmos w=12u l=0.25u ng=4
 * Tail: 48/1, 12 fingers of 4 um, at 170 uA (3.5 uA/um, moderate inversion) for a low
 * saturation voltage: PSP vdss 0.135 V at ss_cold (0.199 V at the former 16/1). At the
 * crossing its Vds - Vdsat is 94 mV at ss 1.08 V -40 C and 75 mV at 1.055 V (R5 wants

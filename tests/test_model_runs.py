@@ -289,7 +289,7 @@ def test_lock_deck_holds_the_start_code_at_the_bench_sensor():
     assert f".include {blocks.ROOT}/benches/lib/davit_bench.inc" in body
     assert f".include {blocks.ROOT}/benches/lib/read_codes.ctl" in body
     assert "set nupd = 8" in body
-    assert re.search(r"^tran 50p (\S+)n$", text, re.M)[1] == f"{15 + 8.5 * 50 + 2:g}"
+    assert re.search(r"^tran 40p (\S+)n$", text, re.M)[1] == f"{15 + 8.5 * 50 + 2:g}"
     assert "calibrate" not in text          # nothing of the transistors sets the sensor
     with pytest.raises(blocks.RunError):
         blocks.lock_deck(1880.0, 128, 8)

@@ -452,7 +452,7 @@ def test_startup_deck_both_receivers_at_100mv_and_its_reference():
     assert re.search(r"^\.param .*\bvpk=0\.1\b", inc, re.M), "bench_sources.inc's vpk"
     control = text[text.index(".control"):text.index(".endc")]
     lines = [ln.strip() for ln in control.splitlines()]
-    assert lines.index("op") < lines.index("tran 20p 400n uic")
+    assert lines.index("op") < lines.index("tran 20p 800n uic")
     assert "set vbn_ref = \"$&vbn_op\"" in lines and "set vbp_ref = \"$&vbp_op\"" in lines
-    assert lines.index(".include lib/bias_settle.ctl") > lines.index("tran 20p 400n uic")
-    assert lines.index(".include lib/rx_toggle.ctl") > lines.index("tran 20p 400n uic")
+    assert lines.index(".include lib/bias_settle.ctl") > lines.index("tran 20p 800n uic")
+    assert lines.index(".include lib/rx_toggle.ctl") > lines.index("tran 20p 800n uic")

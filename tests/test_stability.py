@@ -145,6 +145,27 @@ def test_twopole_from_signoff_dir(twopole, tmp_path):
     assert abs(figures(r.stdout)["phase_margin_deg"] - 60.0) <= 1.0
 
 
+def test_twopole_by_run_name_from_signoff_dir(twopole, tmp_path):
+    # the booster bench's form: NAME_vinj.txt and NAME_iinj.txt in the run folder; the
+    # replica's files beside them hold another loop and must not be read
+    shutil.copy(twopole[0], tmp_path / "booster_vinj.txt")
+    shutil.copy(twopole[1], tmp_path / "booster_iinj.txt")
+    (tmp_path / "replica_vinj.txt").write_text("garbled\n")
+    (tmp_path / "replica_iinj.txt").write_text("garbled\n")
+    r = run_script("booster", env_dir=tmp_path)
+    assert r.returncode == 0, r.stderr
+    assert abs(figures(r.stdout)["phase_margin_deg"] - 60.0) <= 1.0
+    assert run_script(env_dir=tmp_path).returncode != 0
+
+
+@pytest.mark.parametrize("name", ["nothere", "../booster", "a b"])
+def test_run_name_missing_or_not_a_word_fails(twopole, tmp_path, name):
+    shutil.copy(twopole[0], tmp_path / "booster_vinj.txt")
+    shutil.copy(twopole[1], tmp_path / "booster_iinj.txt")
+    r = run_script(name, env_dir=tmp_path)
+    assert r.returncode != 0 and "phase_margin_deg" not in r.stdout
+
+
 def test_lc_break_with_load_on_source_side_reads_high(twopole, tmp_path):
     run_ngspice(CASES / "twopole_lcbreak.sp", tmp_path)
     rows = [ln.split() for ln in open(tmp_path / "twopole_lc.txt")][1:]
