@@ -6,9 +6,9 @@ typical, on transistors", with the sensor "set so that lock falls inside the lin
 the row holds at every sensor delay inside the span, so the bench locks the whole top at
 each delay of SENSOR_PS (constants in ps, not calibrated on the transistors), at 1.08 V
 and at 1.32 V, and the figure is the largest move over the delays. The delays call for
-codes across the span at 1.2 V, most of them in the line's top quarter, where the supply
-term of a - b is largest and where the small steps of codes 113-117 let a few ps move the
-lock by more than one code.
+codes across the span at 1.2 V, two of the three in the line's top quarter, where the
+supply term of a - b is largest and where the small steps of codes 113-117 let a few ps
+move the lock by more than one code.
 
 Run by signoff as a command bench (signoff/davit.toml), at tt only (the row's corners),
 from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. One deck
@@ -47,11 +47,12 @@ SUPPLIES = (1.08, 1.32)   # the specification's supply range
 # lock_start search; the figure does not depend on it). Chosen on revision 4 from a scratch
 # run of lib/lock_start.ctl at 1.2 V, tt, at codes 30 to 124 (2026-12-23 21:43: 1797, 2429,
 # 3074, 3253, 3351, 3428, 3493 ps for codes 30, 64, 100, 110, 116, 120, 124), so that they
-# call for codes 36, 100, 115 (inside the small steps of codes 113-117) and 122; the locks
-# at 1.08 and 1.32 V stay at least two codes from code 127.
+# call for codes 36, 115 (inside the small steps of codes 113-117) and 122; the locks at
+# 1.08 and 1.32 V stay at least two codes from code 127. A fourth, 3075 ps (code 100), read
+# 1.5 codes in the clean-clone CI run of 2026-12-24 00:21-00:56 against 2 at 3335 and
+# 3460 ps, and was dropped for CPU (doc/budgets.md).
 SENSOR_PS = {
     1910.0: 36,
-    3075.0: 100,
     3335.0: 115,
     3460.0: 122,
 }
@@ -60,7 +61,7 @@ TREL_NS = 15.0        # the override's release: two clock periods after the cloc
 N_UPD = 4             # updates after the release: lock_mean averages four
 STEP_PS = 50          # the largest transient step, as in the other loop benches
 RAIL_MARGIN = 1.5     # a mean closer than this to code 0 or 127 is refused
-LANES = 4
+LANES = 2             # two decks at once: three rounds, about 7 min
 
 MEAN = re.compile(r"^(t\d+ vdd \d\.\d+): mean locked code (" + blocks.NUMBER + r") \(updates",
                   re.M)

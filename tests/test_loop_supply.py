@@ -117,5 +117,5 @@ def test_lane_deck_refuses_a_start_at_a_rail(guess):
 
 def test_sensor_delays_span_the_line_with_most_at_the_top():
     codes = sorted(ls.SENSOR_PS.values())
-    assert codes[0] < 64 and sum(c >= 100 for c in codes) >= 3 and codes[-1] <= 123
+    assert codes[0] < 64 and sum(c >= 110 for c in codes) >= 2 and codes[-1] <= 123
     assert ls.SUPPLIES == (1.08, 1.32)
