@@ -61,7 +61,7 @@ TREL_NS = 15.0        # the override's release: two clock periods after the cloc
 N_UPD = 4             # updates after the release: lock_mean averages four
 STEP_PS = 50          # the largest transient step, as in the other loop benches
 RAIL_MARGIN = 1.5     # a mean closer than this to code 0 or 127 is refused
-LANES = 2             # two decks at once: three rounds, about 7 min
+LANES = 3             # three decks at once: two rounds (two at a time ran 9.7 min in CI)
 
 MEAN = re.compile(r"^(t\d+ vdd \d\.\d+): mean locked code (" + blocks.NUMBER + r") \(updates",
                   re.M)
