@@ -713,6 +713,25 @@ points; tail headroom at the crossing 54-59 mV at ss 1.08 V (-40, 27, 85 C); pha
      - bench bias_op xpo_headroom_mv and loop_error_mv at every corner.
 
 
+Revision 4: the supply term of a - b
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 25 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, now
+   * - R4
+     - Supply row 4 LSB at code 122; review R4-1 to R4-7 in doc/attempts/supply_shift.md.
+     - serious
+     - Isolated pair wells, I_b booster, vbn decoupling.
+     - bench loop_supply; rows booster_stability, r1_tail_current.
+
+
 Departures from the plan
 ------------------------
 

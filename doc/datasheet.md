@@ -19,8 +19,8 @@ jitter figure is an estimate from .noise at an operating point, and says so.
 | block | file | what it is |
 |---|---|---|
 | receivers (2) | spice/rx.spice | AC-coupled (1.2 pF cmim into 1.2 kOhm rppd), self-biased constant-gm reference, three NMOS current-mode stages under a passive offset servo (200 kOhm, 8 pF), a fourth stage with a built-in offset that cancels the later stages' lag (a sink that follows that lag over the corners), CMOS conversion, latch-free inverter output |
-| bias | spice/bias.spice | low-voltage cascoded mirror from the bench reference current (input branch self-biased through an rppd); vbp the gate-drain of two load fingers at I_b = 4.25 iref (a cascoded copy), so the swing is the load's own Vsg; a replica-bias loop whose amplifier drives vbn and holds a quarter replica's low level at vbp, so that each cell carries 8 I_b (170 uA) with its load's diode half at half of it |
-| delay line | spice/dcdl*.spice, layout/dcdl.py | eight differential symmetric-load cells, a 7-bit binary-weighted cap_cmim array switched across the taps, a twin stage on the sense path (loaded as a line stage), output stages for a and b, a separate clock driver; drawn 269.5 x 121 um |
+| bias | spice/bias.spice | low-voltage cascoded mirror from the bench reference current (input branch self-biased through an rppd); vbp the gate-drain of two load fingers at I_b = 4.25 iref (a copy whose cascode a booster amplifier holds at the input device's Vds), so the swing is the load's own Vsg; a replica-bias loop whose amplifier drives vbn (decoupled by 3.8 pF to vss) and holds a quarter replica's low level at vbp, so that each cell carries 8 I_b (170 uA) with its load's diode half at half of it |
+| delay line | spice/dcdl*.spice, layout/dcdl.py | eight differential symmetric-load cells (each input pair in an isolated p-well tied to its tail), a 7-bit binary-weighted cap_cmim array switched across the taps, a twin stage on the sense path (loaded as a line stage), output stages for a and b, a separate clock driver; drawn 269.5 x 121 um |
 | arbiter | spice/pd.spice | StrongARM-style arbiter with a NAND SR latch |
 | logic | rtl/davit_logic.sv | the /8 divider and the 7-bit accumulator: zero-latency bang-bang update, saturation at 0 and 127, reload to 64 on the eighth push against a rail, asynchronous preset to 64, external override |
 
@@ -62,56 +62,64 @@ applied: every figure is raw. An LSB is the line's mean step at that corner.
 ## Characteristics
 
 Every row of the sign-off (signoff/davit.toml and its locked signoff/davit.limits.toml),
-from `bash .ci/run` in a clean clone with an empty HOME, 2026-12-23 09:01-09:31 (29.5 min,
-commit "Loop bench: a loop that hunts over more than two codes after its turn reads its
-farthest code as the lock ..."): signoff's table (build/signoff/davit/spec/table.md) with
-its words "on the schematic" dropped and the source of each figure added. "Worst" is the
-worst over the row's corners, samples and temperatures; "Where" says which. The rows
-after "Detailed-router violations" are the project's own (doc/design_review.rst).
-Verdict: SIGNOFF OPEN (every failure on signoff/pending with its figure and reason).
+from `bash .ci/run` in a clean clone with an empty HOME, 2026-12-24 05:38-06:20 (41.2 min,
+commit "Supply bench: three decks at once ..."): signoff's table
+(build/signoff/davit/spec/table.md) with its words "on the schematic" dropped and the
+source of each figure added. "Worst" is the worst over the row's corners, samples and
+temperatures; "Where" says which. The rows after "Detailed-router violations" are the
+project's own (doc/design_review.rst). Verdict: SIGNOFF OPEN (every failure on
+signoff/pending with its figure and reason).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Delay-line span, code 0 to 127, each corner at -40 and 85 C (extracted layout) | at least 1.6 | 1.82 | ns | ff_hot temp=85 | 1.82 | 2.8932 | met | extracted line; rx, bias, pd schematic |
-| DNL at every major carry (codes 16k-1 to 16k), 20 mismatch samples (extracted layout) | at least -1 | -0.19185 | LSB | tt sample 1 | -0.19185 | 0.11898 | met | extracted line; rx, bias, pd schematic |
+| Delay-line span, code 0 to 127, each corner at -40 and 85 C (extracted layout) | at least 1.6 | 1.7699 | ns | ff_hot temp=85 | 1.7699 | 2.757 | met | extracted line; rx, bias, pd schematic |
+| DNL at every major carry (codes 16k-1 to 16k), 20 mismatch samples (extracted layout) | at least -1 | -0.086435 | LSB | tt sample 15 | -0.086435 | 0.052845 | met | extracted line; rx, bias, pd schematic |
 | Updates from preset until the code stays within 1 LSB of a 6 LSB bench offset | at most 10 | 5 | updates | tt | 5 | 5 | met | transistors: extracted line; rx, bias, pd schematic |
 | Mean locked code shift over 1.08 to 1.32 V at typical | at most 3 | 2 | LSB | tt | 2 | 2 | met | transistors: extracted line; rx, bias, pd schematic |
 | Code excursion from the quiet code, 50 mV pp 10 MHz square on the supply, 12 updates | at most 2 | 1 | LSB | tt | 1 | 1 | met | transistors: extracted line; rx, bias, pd schematic |
-| Locked-code standard deviation with bang-bang dither (model) | at most 0.8 | 0.67788 | LSB | ss_cold | 0.62865 | 0.67788 | met | model (on block runs: extracted line, schematic rx, bias, pd) |
-| Supply current, locked, at typical | at most 3.6 | 3.5569 | mA | tt | 3.5569 | 3.5569 | met | transistors: extracted line; rx, bias, pd schematic |
-| Locked-code drift over -40 to 85 C at typical (stretch) | at most 4 | 6 | LSB | tt | 6 | 6 | missed (stretch) | transistors: extracted line; rx, bias, pd schematic |
-| Receiver-pair skew sigma at 100 mV peak under mismatch (stretch) | at most 3 | 1.1762 | LSB | tt, sigma of 20 samples | 1.1762 | 1.1762 | met (stretch) | transistors: extracted line; rx, bias, pd schematic |
+| Locked-code standard deviation with bang-bang dither (model) | at most 0.8 | 0.71088 | LSB | ff_hot | 0.5 | 0.71088 | met | model (on block runs: extracted line, schematic rx, bias, pd) |
+| Supply current, locked, at typical | at most 3.6 | 3.5608 | mA | tt | 3.5608 | 3.5608 | met | transistors: extracted line; rx, bias, pd schematic |
+| Locked-code drift over -40 to 85 C at typical (stretch) | at most 4 | 2 | LSB | tt | 2 | 2 | met (stretch) | transistors: extracted line; rx, bias, pd schematic |
+| Receiver-pair skew sigma at 100 mV peak under mismatch (stretch) | at most 3 | 1.214 | LSB | tt, sigma of 20 samples | 1.214 | 1.214 | met (stretch) | transistors: extracted line; rx, bias, pd schematic |
 | Mean locked code within 1 LSB of the code the bench's sensor delay calls for, at typical | at most 1 | 0.5 | LSB | tt | 0.5 | 0.5 | met | transistors: extracted line; rx, bias, pd schematic |
 | Mean locked code within 1 LSB of the code the bench's sensor delay calls for, every corner | at most 1 | 0.5 | LSB | tt | 0.5 | 0.5 | met | transistors: extracted line; rx, bias, pd schematic |
-| Replica-bias loop phase margin | at least 45 | 80.054 | deg | ss_cold | 80.054 | 81.867 | met | transistors: extracted line; rx, bias, pd schematic |
-| Bias generator settled to 1 % after the supply ramp | at most 1000 | 132.51 | ns | ss_cold | 51.458 | 132.51 | met | transistors: extracted line; rx, bias, pd schematic |
-| Both receivers toggling at the input period, duty 40 to 60 %, after the supply ramp | at most 1000 | 163.91 | ns | ss_cold | 7.2105 | 163.91 | met | transistors: extracted line; rx, bias, pd schematic |
-| Model's mean locked code against the transistors' at the same corner | at most 1 | 1 | LSB | tt | 0 | 1 | met | model (on block runs: extracted line, schematic rx, bias, pd) |
+| Replica-bias loop phase margin | at least 45 | 85.052 | deg | ss_cold | 85.052 | 85.778 | met | transistors: extracted line; rx, bias, pd schematic |
+| Bias generator settled to 1 % after the supply ramp | at most 1000 | 582.77 | ns | ss_cold | 276.23 | 582.77 | met | transistors: extracted line; rx, bias, pd schematic |
+| Both receivers toggling at the input period, duty 40 to 60 %, after the supply ramp | at most 1000 | 162.51 | ns | ss_cold | 7.2152 | 162.51 | met | transistors: extracted line; rx, bias, pd schematic |
+| Model's mean locked code against the transistors' at the same corner | at most 1 | 1 | LSB | ss_cold | 0 | 1 | met | model (on block runs: extracted line, schematic rx, bias, pd) |
 | Self-checking logic bench against its reference model (Icarus) | at most 0 | 0 | failures | tt | 0 | 0 | met | RTL |
 | Outputs that are x or z after reset (Icarus) | at most 0 | 0 | outputs | tt | 0 | 0 | met | RTL |
 | Worst setup slack, slow corner, 5 % derate, routed | at least 0 | 0.3883 | ns | tt | 0.3883 | 0.3883 | met | routed (ORFS) |
 | Worst hold slack, fast corner, 5 % derate, routed | at least 0 | 0.1805 | ns | tt | 0.1805 | 0.1805 | met | routed (ORFS) |
 | Detailed-router violations | at most 0 | 0 | violations | tt | 0 | 0 | met | routed (ORFS) |
 | Code at the 9th update after a release at code 0 against a sensor calling for 126 (S1) | at least 9 | 65 | code | ss_cold | 65 | 65 | met | transistors: extracted line; rx, bias, pd schematic |
-| Delay-cell tail Vds - Vdsat at the low level, .op (R5) | at least 50 | 55.439 | mV | ss_cold | 55.439 | 418.32 | met | schematic (bias, one cell) |
-| Share of the cell current in the load's diode half at the low level, .op (R5) | at least 30 | 48.915 | % | ss_cold | 48.915 | 49.465 | met | schematic (bias, one cell) |
-| Replica error amplifier's tail \ | Vds\ | - \ | Vdsat\ | , .op (R5, S2) | at least 50 | 193.82 | mV | ss_cold | 193.82 | 206.88 | met | ss_cold |
-| Replica's tail copy over a cell tail's current, change from 1.08 to 1.32 V, .op (R1) | at least -0.5, at most 0.5 | 0.0017675 | % | ff_hot | -2.7053e-06 | 0.0017675 | met | schematic (bias, one cell) |
-| Cell tail current over iref, change from 1.08 to 1.32 V, .op (R1, C10) | at least -0.5, at most 0.5 | 0.73222 | % | ss_cold | 0.69666 | 0.73222 | missed | schematic (bias, one cell) |
+| Delay-cell tail Vds - Vdsat at the low level, .op (R5) | at least 50 | 76.284 | mV | ss_cold | 76.284 | 484.95 | met | schematic (bias, one cell) |
+| Share of the cell current in the load's diode half at the low level, .op (R5) | at least 30 | 48.914 | % | ss_cold | 48.914 | 49.422 | met | schematic (bias, one cell) |
+| Replica error amplifier's tail \|Vds\| - \|Vdsat\|, .op (R5, S2) | at least 50 | 193.26 | mV | ss_cold | 193.26 | 205.98 | met | schematic (bias, one cell) |
+| Replica's tail copy over a cell tail's current, change from 1.08 to 1.32 V, .op (R1) | at least -0.5, at most 0.5 | 0.0023657 | % | ff_hot | -2.9554e-06 | 0.0023657 | met | schematic (bias, one cell) |
+| Cell tail current over iref, change from 1.08 to 1.32 V, .op (R1, C10) | at least -0.5, at most 0.5 | 0.21097 | % | ss_cold | 0.20035 | 0.21097 | met | schematic (bias, one cell) |
+| Bias generator's booster loop phase margin (whole drawn line as load) | at least 45 | 66.014 | deg | ff_hot | 66.014 | 67.616 | met | schematic bias, extracted line as load |
 | Arbiter time offset with its drivers, sigma of 20 mismatch samples, in LSB of the tt line (stretch: the model takes it) | at most 0.33 | 0.1839 | LSB | tt, sigma of 20 samples | 0.1839 | 0.1839 | met (stretch) | schematic (pd with its drivers) |
-| Supply slope of a - b, the worst of codes 8, 64 and 120, inside the supply range of each corner, each corner at -40 and 85 C (R1) | at least -0.15, at most 0.15 | -0.2412 | ps/mV | tt temp=-40 | -0.2412 | -0.1258 | missed | transistors: extracted line; rx, bias, pd schematic |
-| Path difference a - b at the arbiter, sense channel 100 to 200 mV peak, the worst of codes 8, 64 and 120, at -40 and 85 C (the dcdl bench's runs for the span and supply rows) | at most 1 | 0.68082 | LSB | tt temp=85 | 0.61337 | 0.68082 | met | transistors: extracted line; rx, bias, pd schematic |
-| One receiver's delay at 100 mV minus at 400 mV peak (single-ended, 50 ohm), in LSB of the corner, nominal | at most 1 | 0.50496 | LSB | tt | 0.066889 | 0.50496 | met | schematic rx, extracted line as load |
+| Supply slope of a - b, the worst of codes 8, 64 and 120, inside the supply range of each corner, each corner at -40 and 85 C (R1) | at least -0.15, at most 0.15 | -0.1436 | ps/mV | tt temp=-40 | -0.1436 | 0.1406 | met | transistors: extracted line; rx, bias, pd schematic |
+| Path difference a - b at the arbiter, sense channel 100 to 200 mV peak, the worst of codes 8, 64 and 120, at -40 and 85 C (the dcdl bench's runs for the span and supply rows) | at most 1 | 0.68275 | LSB | tt temp=85 | 0.57405 | 0.68275 | met | transistors: extracted line; rx, bias, pd schematic |
+| One receiver's delay at 100 mV minus at 400 mV peak (single-ended, 50 ohm), in LSB of the corner, nominal | at most 1 | 0.5208 | LSB | tt | 0.081137 | 0.5208 | met | schematic rx, extracted line as load |
 | The same delay difference (signed) over 20 fixed-seed mismatch samples at typical, sigma | at most 0.33 |  | LSB |  |  |  | not measured | schematic rx, extracted line as load |
 
-The drawn line alone (signoff/dcdl.toml, same run: zero DRC errors, LVS match, extraction;
-SIGNOFF PASS): span 1.7523 ns worst (ff_hot 85 C), up to 2.8111 ns. The corner splits
-(signoff/splits.toml, same run, SIGNOFF PASS): span 2.1279 ns worst (ff_wcs 85 C), up to
-2.3574 ns; tail headroom 56.2 mV and diode share 48.8 % worst (ss_bcs); amplifier headroom
-193.5 mV; replica phase margin 80.0 deg worst (ss_bcs).
+The supply row (bench loop_supply, at tt): the whole top locked at three sensor delays
+fixed in the bench, each at 1.08 and 1.32 V from that condition's own lock, the mean of
+four dither updates: 35.5 / 36.5 at 1910 ps, 113.5 / 115.5 at 3335 ps, 120.5 / 122.5 at
+3460 ps; the largest move, 2 LSB, at 3335 ps (code 114.5, inside the small steps of codes
+113-117).
 
-Beside the rows, the model at each corner (bench model, same run; LSB 18.61 / 22.93 /
-14.39 ps at tt / ss_cold / ff_hot). The model predicts each lock from the blocks alone
+The drawn line alone (signoff/dcdl.toml, same run: zero DRC errors, LVS match, extraction;
+SIGNOFF PASS): span 1.706 ns worst (ff_hot 85 C), up to 2.6686 ns. The corner splits
+(signoff/splits.toml, same run, SIGNOFF PASS): span 2.0663 ns worst (ss_bcs 85 C), up to
+2.256 ns; tail headroom 77.0 mV and diode share 48.8 % worst (ss_bcs); amplifier headroom
+193.0 mV; replica phase margin 84.6 deg worst (ss_bcs); booster phase margin 65.9 deg
+worst (ff_wcs).
+
+Beside the rows, the model at each corner (bench model, same run; LSB 17.87 / 21.71 /
+13.98 ps at tt / ss_cold / ff_hot). The model predicts each lock from the blocks alone
 (four line runs from code 0, each receiver at its amplitude, the twin and output stage,
 the arbiter's offset); the whole top locks at two sensor delays fixed in the bench, each
 from the override three codes below the model's code:
@@ -119,34 +127,32 @@ from the override three codes below the model's code:
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | sensor delays, low / high (ps, fixed in model/run_model.py) | 1880 / 3190 | 2040 / 3660 | 1740 / 2780 |
-| model's code / transistors' mean code, low delay | 28.5 / 27.5 | 25.5 / 25.5 | 32.5 / 31.5 |
-| model's code / transistors' mean code, high delay | 97.5 / 96.5 | 95.5 / 95.5 | 103.5 / 103.5 |
-| agreement_lsb, low / high (row: the larger, at most 1) | 1 / 1 | 0 / 0 | 1 / 0 |
-| code_sigma_lsb (quiet supply: dither, jitter estimate, static offset at one sigma; the larger of the two delays) | 0.669 | 0.678 | 0.629 |
-| code_sigma_ripple_lsb (the ripple row's square added; not a row) | 0.522 | 0.547 | 0.563 |
-| table_check_lsb (the table against the line measured at 63, 95, 127) | 0.45 | 0.48 | 0.64 |
+| model's code / transistors' mean code, low delay | 34.5 / 34.5 | 34.5 / 33.5 | 37.5 / 37.5 |
+| model's code / transistors' mean code, high delay | 106.5 / 106.5 | 106.5 / 106.5 | 110.5 / 110.5 |
+| agreement_lsb, low / high (row: the larger, at most 1) | 0 / 0 | 1 / 0 | 0 / 0 |
+| code_sigma_lsb (quiet supply: dither, jitter estimate, static offset at one sigma; the larger of the two delays) | 0.706 | 0.500 | 0.711 |
+| code_sigma_ripple_lsb (the ripple row's square added; not a row) | 0.653 | 0.500 | 0.707 |
+| table_check_lsb (the table against the line measured at 63, 95, 127) | -0.17 | -0.87 | 0.44 |
 | err_quant_lsb | 0.289 | 0.289 | 0.289 |
-| err_skew_rx_lsb (receiver pair, 1 sigma of 8 samples) | 0.87 | 1.55 | 0.85 |
-| err_skew_pd_lsb (arbiter, 1 sigma of 8 samples) | 0.12 | 0.22 | 0.11 |
-| err_ampm_lsb (sense channel 6 dB up, signed) | -0.48 | -1.29 | -0.69 |
-| err_supply_static_lsb (slope x 240 mV) | 3.06 | 1.91 | 1.59 |
-| err_supply_ripple_lsb (slope x 25 mV) | 0.32 | 0.20 | 0.17 |
-| err_jitter_est_lsb (estimate from .noise) | 0.23 | 0.18 | 0.31 |
+| err_skew_rx_lsb (receiver pair, 1 sigma of 8 samples) | 0.99 | 1.64 | 0.87 |
+| err_skew_pd_lsb (arbiter, 1 sigma of 8 samples) | 0.13 | 0.23 | 0.11 |
+| err_ampm_lsb (sense channel 6 dB up, signed) | -0.46 | -1.40 | -0.72 |
+| err_supply_static_lsb (slope x 240 mV) | 1.47 | 1.43 | 0.15 |
+| err_supply_ripple_lsb (slope x 25 mV) | 0.15 | 0.15 | 0.02 |
+| err_jitter_est_lsb (estimate from .noise) | 0.23 | 0.19 | 0.32 |
 | jitter estimate, receiver at 200 / 100 mV peak (ps rms, from .noise) | 1.66 / 3.31 | 1.54 / 3.09 | 1.83 / 3.66 |
-| jitter estimate, one delay stage (ps rms, from .noise) | 0.70 | 0.76 | 0.62 |
+| jitter estimate, one delay stage (ps rms, from .noise) | 0.62 | 0.69 | 0.56 |
 
-The agreement reads 1 LSB, the row's limit, at the low delay at tt and ff_hot: the
-transistors lock one code below the model there (the model reads a - b low near code 30
-by at least 0.2-0.4 LSB; the cause is not found: the arbiter's loading by its state is
-the candidate, doc/design_notes.md).
+The agreement reads 1 LSB, the row's limit, at the low delay at ss_cold: the transistors
+lock one code below the model there (33.5 against 34.5); at tt and ff_hot they agree.
 
 ## Curves
 
-Made by `make datasheet-plots` (scripts/datasheet_plots.py) from the logs of the CI run of
-2026-12-23 09:01-09:31 (named in each plot's title as "CI run 2026-12-23 09:01"), except
+Made by scripts/datasheet_plots.py (`make datasheet-plots`) from the logs of the CI run of
+2026-12-24 05:38-06:20 (named in each plot's title as "CI run 2026-12-24 05:38"), except
 the receiver's curve, from `make datasheet-runs` (bench rx_sweep) of 2026-12-23 01:39-01:58
-at tt, ss_cold and ff_hot on the bias generator before its revision 3 (not run again; the
-receiver did not change).
+at tt, ss_cold and ff_hot on the circuit before the bias generator's revision 3 (not run
+again since; the receiver's own circuit has not changed).
 
 ![Delay against code](datasheet_delay_code.png)
 
@@ -194,50 +200,50 @@ static offset at one sigma.
 
 ## What is not met, and open items
 
-Each is on signoff/pending with its figure and reason; the attempts are in doc/attempts/.
-Figures are from the CI run named under "Characteristics" unless a line names another.
+Each item is a key of signoff/pending, which CI prints, with its figure and reason; the
+attempts are in doc/attempts/. Figures are from the CI run named under "Characteristics"
+unless a line names another.
 
-- **supply_slope** (the project's row, |slope of a - b| at most 0.15 ps/mV at every corner
-  at -40 and 85 C, the worst of codes 8, 64 and 120): missed at every point but ff_hot
-  85 C. The bias generator's revision 3 took away the part that grew with the code (the
-  cells' current followed vdd); what is left is the twin, a stage driven by the receiver's
-  CMOS edges (its tail node falls by about vdd / 2 at each edge), against the line's seven
-  CML-driven stages, which speed up with vdd at a fixed current and swing. The
-  specification's own supply row (at most 3 LSB over 1.08-1.32 V at tt) is met with
-  2 LSB. Six attempts: doc/attempts/supply_slope.md.
-- **r1_tail_current** (the project's row, the cell current over iref within 0.5 % over
-  1.08-1.32 V): 0.70-0.73 %; I_b's cascode leaves its copy's drain moving 9 mV over the
-  range. Four scratch attempts: doc/attempts/supply_slope.md, attempt 5.
-- **Output stages' match** (out_a - out_b within 0.05 ps/mV at the three codes): met at tt
-  and ff_hot, missed at ss_cold -40 C (up to 0.11 ps/mV): the twin's output and t8 are not
-  the same edge.
 - **rx_ampm_mismatch** (the project's row, sigma of the 100-to-400 mV delay difference over
-  20 mismatch samples at tt, at most 0.33 LSB): no figure; in 3 of 20 samples the
-  receiver's offset servo is still moving at 12.5 ns, past the bench's 2 ps guard. The
-  nominal row rx_ampm is met at every corner. Five attempts: doc/attempts/rx_ampm.md; the
-  next receiver (Revision 3 item 4) is to close it.
-- **temp_drift** (stretch, at most 4 LSB over -40 to 85 C at tt): 6 LSB, from 2 before the
-  bias generator's revision 3: the swing, the load's own Vsg at a fixed current, falls
-  about 5 % from -40 to 85 C.
-- **The model fault** (a planted circuit slip that fails a row of the model): the
-  receiver coupling slip is kept as a listed miss (one ss_cold mismatch sample's receiver
-  stops and the model errors there). The other planted faults (the replica's tail copy's
-  length, the arbiter's precharge length, the logic's rail compares, a layout via) are
-  caught.
-- **ampm_shift at the other corners**: a row at tt (-40 and 85 C: 0.68 LSB worst); bench
-  dcdl reads up to 1.35 LSB at ss_cold -40 C (the receiver).
-- **Crossings** (each block's shortest bench at ss 1.08 V 85 C, ff 1.08 V 85 C, ss -40 C
-  with bcs passives, ff 85 C with wcs passives; signoff sim, 2026-12-23, doc/budgets.md):
-  span 1.83-2.70 ns, diode share 48.8-49.6 %, phase margin 80-82 deg; the supply slope is
-  missed at all four; ampm_shift 2.69 LSB at ss -40 C bcs and 1.47 LSB at ff 1.08 V 85 C;
-  I_b's cascode runs in its linear region at ss 1.08 V 85 C.
-- **Receiver servo** (review W1, W4): settled nominally at every corner, not under
-  mismatch; its stability from a step response is not shown.
-- **replica_step** (review R3's cross-check): on the bias generator's revision 3 the supply
-  step moves vrep and vbp together; the deck has no signal and no row.
-- **Tap loading**: the extracted line's delay at code 127 at ss_cold -40 C is about 5.3 ns;
+  20 mismatch samples at tt, at most 0.33 LSB): no figure. 19 of the 20 samples settle;
+  sample 7 is refused by the bench's settling measurement, whose extrapolation divides by
+  nearly zero when two equal steps of 0.14 ps follow each other (a defect of the
+  measurement, not fixed). The nominal row rx_ampm is met at every corner. Five attempts:
+  doc/attempts/rx_ampm.md; the next receiver (Revision 3 item 4) is to close it.
+- **out_stage_match** (out_a - out_b within 0.05 ps/mV at codes 8, 64 and 120): met at tt
+  and ff_hot, missed at ss_cold -40 C (up to 0.32 ps/mV): the twin's output and t8 are not
+  the same edge. The row that reads the whole path, supply_slope, is met there.
+- **rx_coupling_narrow** (a planted circuit slip that is to fail a row of the model): a
+  listed miss, kept in. The receiver coupling slip moves code_sigma, but at ss_cold one of
+  the model's mismatch samples of the receiver pair (skew_s8) stops toggling and the model
+  errors there, so the row is not measured rather than failed. The other planted faults
+  (the replica's tail copy's length, the arbiter's precharge length, the logic's rail
+  compares, a layout via) are caught.
+- **ampm_corners** (ampm_shift away from tt): a row at tt (-40 and 85 C: 0.68 LSB worst);
+  bench dcdl reads up to 1.49 LSB at ss_cold -40 C (the receiver).
+- **crossings** (each block's shortest bench at ss 1.08 V 85 C, ff 1.08 V 85 C, ss -40 C
+  with bcs passives, ff 85 C with wcs passives; signoff sim, runs ending 2026-12-24 00:14,
+  doc/budgets.md): span 1.78-2.60 ns, supply slope within 0.15 ps/mV at all four, diode
+  share 48.8-49.6 %, replica phase margin 84.6-86.4 deg, booster 65.9-69.4 deg; ampm_shift
+  3.00 LSB at ss -40 C bcs, 1.50 at ff 1.08 V 85 C; I_b's cascode runs in its linear region
+  at ss 1.08 V 85 C, where the booster holds its copy's drain.
+- **iso_well_junction** (tool): the kit's isolbox device is in neither signoff's schematic
+  reader nor Magic's extraction; the simulated line carries each well's junction as a
+  linear capacitor (41.0 fF, the kit's junction model at 0.85 V), added from the GDS.
+- **rx_servo** (review W1, W3, W4, W6): settled nominally at every corner, not under
+  mismatch; its stability from a step response is not shown; its ripple is estimated, not
+  measured; the receiver's current-mode stages have no .op headroom row.
+- **replica_step** (review R3's cross-check): the supply step moves vrep and vbp together;
+  the deck has no signal and no row; not rerun on the present bias generator.
+- **bench_measure_tests**: idd's lock_code (printed, read by no row) has no test, and
+  benches/lib/line_span.ctl reads a line delay past one period one period short instead of
+  failing.
+- **tap_load_margin**: the extracted line's delay at code 127 at ss_cold -40 C is 4.78 ns;
   the first reference edge after an update at high codes can enter the line before the
   array has switched; the loop decides in period 7, six periods later.
-- **Not built**: the next receiver (review X1: a no-input row with seeded noise) and the
-  second sense channel (X3).
+- **cpu_budget**: the CI run took 41.2 min and 281.3 CPU-min, over 30 min and 180 CPU-min,
+  with eight bench runs past 8 minutes (the longest, ripple at ff_hot, 10.6 min).
+- **rx_revision3** and **second_channel**, not built: the next receiver (review X1, a
+  no-input row with seeded noise; Revision 3 item 4, at most 0.40 mA at tt) and the second
+  sense channel (Revision 3 item 6, review X3).
 - The jitter figures are estimates from .noise at an operating point, not transient noise.

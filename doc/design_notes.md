@@ -714,3 +714,61 @@ otherwise; "scratch" means a one-off deck run while sizing, not a committed benc
 - Seen: the first tt run of the rebuilt model bench lacked the supply and amplitude decks.
 - Cause: a slip while editing model/blocks.py.
 - Fix: restored, with a test that composes every deck (tests/test_model_runs.py).
+
+## Revision 4: the supply term of a - b (doc/attempts/supply_shift.md)
+
+### The supply bench read one code where the carry helped
+- Seen: the specification's supply row read 2 LSB with the sensor set for code 64; locked
+  at delays calling for codes 115-122 the same circuit read 3.5-4 LSB (bench loop_supply,
+  2026-12-23 20:49-20:53).
+- Cause: at 63-64 the carry's step (about 1.55 LSB) took up part of the move, and one
+  delay is not every delay inside the span.
+- Fix: benches/loop_supply.py locks at fixed sensor delays across the span, most in its top
+  quarter, and reads the largest move.
+
+### The lanes' means were not found
+- Seen: the first run of benches/loop_supply.py stopped: no mean read from any lane.
+- Cause: ngspice lowers the case of a `set` string, so "t2060 1.08 V" came back as
+  "... v"; the reader looked for "V".
+- Fix: the condition's name is lower case ("t2060 vdd 1.08"), with a test.
+
+### The replica's input copy left the cells when their pairs moved into isolated wells
+- Seen: with the cells' pair bulk on the tail and the replica's input copy still on the
+  substrate, I_tail / iref moved 0.30 % over the range in a scratch .op (0.20 % with both
+  alike).
+- Cause: the copy no longer matched the cell it stands for (body effect), so the cells'
+  tail Vds left the replica's.
+- Fix: the replica's input copy has its bulk on its source (spice/bias.spice, XRI).
+
+### The well's junction was three times the first estimate
+- Seen: the plan estimated 10-20 fF on each tail; the kit's isolbox junction model gives
+  52-56 fF for the first drawn hole (review R4-1).
+- Cause: the junction's area term (0.97 fF/um2) over a hole of 56 um2.
+- Fix: one tap in the pair's middle gap instead of two at the ends: 43 um2, 41.0 fF,
+  added to the simulation view from the GDS (layout/merge_extracted.py).
+
+### vbn carried the sense path's edges into the line
+- Seen: the first closed-loop run of revision 4 read 3 LSB at 3460 ps (signoff sim,
+  2026-12-23 21:43-21:47); with a and b together a - b fell 43 ps over the range at code
+  120, against 36 ps with them 1.2 ns apart.
+- Cause: the CMOS-driven twin's tail node falls about vdd/2 at each edge and kicks vbn, the
+  replica loop's high-impedance output, through its tail's Cgd; the line stages switching
+  at that moment ran up to 9 ps slow at 1.08 V and 3 ps at 1.32 V.
+- Fix: 3.8 pF of cmim from vbn to vss (34 ps with an ideal 4 pF; 2 LSB in the loop).
+
+### The start-up bench ended while vbn still slewed
+- Seen: bench startup stopped at every corner: "vbn or vbp still moving at 395 ns" (signoff
+  run of the work tree, 2026-12-23 22:07-22:42).
+- Cause: vbn's decoupling doubles what the replica loop's amplifier charges at start-up:
+  the bias settled 375 ns (tt) and 555 ns (ss_cold) after the ramp in a scratch run, 82 and
+  124 ns without it.
+- Fix: the bench runs 800 ns; bias_ns 401 / 583 / 276 ns at tt / ss_cold / ff_hot (limit
+  1000).
+
+### A lock deck stopped on a timestep at the code bus's bridge
+- Seen: bench model at ss_cold stopped: lock_lo "Timestep too small" at the logic view's
+  dac bridge 322 ns in (same run).
+- Cause: not found; the same deck ran through at a 40p largest step, and at 50p with
+  reltol 5e-4.
+- Fix: the model's lock decks take 40p (below the bridges' 50 ps edges); bench model at
+  ss_cold then ran (signoff sim ending 2026-12-24 00:05).

@@ -101,9 +101,20 @@ eight stages against the twin's one, and the two output stages. Figures are sche
   CML-driven stage, the twin's output from a CMOS-driven one), and the 0.05 ps/mV aim is
   missed. Supply current +0.11 mA (3.553 mA at tt, bench idd, `signoff sim`, 06:22).
 
+## Attempt 7: revision 4 (adopted; doc/attempts/supply_shift.md)
+
+- Measured cause: what attempt 4 left, taken apart on the extracted line at tt by
+  emulation: the input pairs' body effect (the tail node, their source, rises with vdd),
+  the cells' current still moving 0.70 % over the range (I_b's cascode), the tails'
+  response to the tail node's dip, and the sense path's kicks on vbn.
+- Change: the pairs in isolated p-wells on their tails, I_b's cascode held by a booster,
+  vbn decoupled by 3.8 pF (doc/attempts/supply_shift.md, attempt 1).
+- Result (bench dcdl, clean-clone CI run of 2026-12-24 05:38-06:20, extracted line,
+  schematic bias, rx, pd): the row is met at every corner and temperature, worst -0.144 ps/mV at tt
+  -40 C and +0.141 at ss_cold -40 C (code 120); doc/budgets.md has every part.
+
 ## Where it stands
 
-The row is on signoff/pending (supply_slope) with the figures of the last whole run
-(README's table), six recorded attempts, and the cause of what is left (attempt 4). The receiver's redesign for amplitude-to-delay takes the receivers'
-term; the line's term is what is left of R1's budget (0.06 ps/mV for the cells) at the
-cold corners.
+The row is met since revision 4, with little margin at tt -40 C and ss_cold -40 C. At
+ss_cold -40 C it is a cancellation: out_a - out_b reads +0.31 ps/mV (out_stage_match on
+signoff/pending) against the receivers' -0.06 and the line against the twin.
