@@ -52,9 +52,10 @@ drivers on top, the output stages and clock driver below; 269.5 x 121 um.
 
 ## Results
 
-From `bash .ci/run` in a clean clone with an empty HOME on 2026-12-24, 05:38-06:20, at commit "Supply bench:
-three decks at once ...": the tables are the run's spec/table.md of each configuration,
-with signoff's words "on the schematic" dropped from the status column. In
+From `bash .ci/run` in a clean clone with an empty HOME on 2026-12-24, 05:38-06:20, at
+commit "Supply bench: three decks at once ...": the tables are the run's spec/table.md of
+each configuration, with signoff's words "on the schematic" dropped from the status
+column. In
 `signoff/davit.toml` and `signoff/splits.toml` the delay line is its **extracted layout**
 (capacitance only, layout/merge_extracted.py's form, with each isolated well's junction
 added from the GDS) and the other blocks (rx, bias, pd) are **schematics** with estimated
@@ -65,14 +66,15 @@ rows are RTL simulations and the routed flow. The verdicts: SIGNOFF OPEN for dav
 `signoff/pending` with their reasons: rx_ampm_mismatch has no figure, the receiver
 coupling fault is a listed miss), SIGNOFF PASS for dcdl.toml and for splits.toml. The
 run took 41.2 min of wall time and 281.3 CPU-min, over the 30 min and 180 CPU-min caps,
-with eight bench runs past the 8 minutes a run may take (signoff/pending, cpu_budget). The rows
-after "Detailed-router violations" are the project's own (doc/design_review.rst). Where a
-row runs at several corners, "Least" and "Greatest" span them. doc/datasheet.md has the
-same table with the source of each row, the model's figures at each corner, and the
-curves.
+with eight bench runs past the 8 minutes a run may take (signoff/pending, cpu_budget).
+The rows after "Detailed-router violations" are the project's own
+(doc/design_review.rst). Where a row runs at several corners, "Least" and "Greatest" span
+them. doc/datasheet.md has the same table with the source of each row, the model's
+figures at each corner, and the curves.
 
-The specification's supply row (bench loop_supply: the whole top locked at three fixed
-sensor delays, each at 1.08 and 1.32 V from its own lock) reads 1 / 2 / 2 codes at
+The specification's supply row (bench loop_supply in the same run, at tt: the whole top,
+extracted line and schematic rx, bias, pd, locked at three fixed sensor delays, each at
+1.08 and 1.32 V from its own lock) moves 1 / 2 / 2 codes at
 1910 / 3335 / 3460 ps (codes 36 / 114.5 / 121.5 at the middle of the range): **2 LSB
 worst, at 3335 ps (code 114.5)**, against 3 (doc/attempts/supply_shift.md).
 

@@ -54,8 +54,8 @@ ff_hot (8.7) and startup at ff_hot (8.4) (signoff/pending, cpu_budget).
 Where the time went: the spec stage runs more ngspice threads than there are cores (the
 model's four lanes at each corner and loop_supply's three beside up to six other runs),
 so each run's wall time stretches: the same model deck took 4.7-4.8 min a corner in the
-faults stage, where two corners ran at a time (eight lanes), against 8.0-9.4 min in the spec stage. The
-same circuit, with loop_supply two lanes at a time, took 34.2 min and 233.3 CPU-min in
+faults stage, where two corners ran at a time (eight lanes), against 8.0-9.4 min in the
+spec stage. The same circuit, with loop_supply two lanes at a time, took 34.2 min and 233.3 CPU-min in
 the clean-clone CI run of 2026-12-24 01:19-01:54 (loop_supply 9.7 min, ripple 9.0, model
 8.2 past 8 minutes), so the figures above also move with the machine's load. The places
 to cut, none tried: the model's locks and line runs (about 16 lane-minutes a corner, run
@@ -65,8 +65,7 @@ a code), start-up's 800 ns (bias_ns reads up to 583 ns), and ripple's phases.
 ## Supply current at tt
 
 Row supply_current (bench idd, whole supply, locked, one update block, logic as standard
-cells): 3.561 mA against 3.6 mA (CI run above; 3.557 mA before revision 4: the booster's
-3.2 uA and the replica loop's operating point): 39 uA are left. The receivers draw about
+cells): 3.561 mA against 3.6 mA (CI run above): 39 uA are left. The receivers draw about
 0.83 mA each at tt (2026-12-22, scratch transient of one receiver, schematic); the next
 receiver is to draw at most 0.40 mA (Revision 3 item 4). Bench block_idd (each block on
 its own supply) was not rerun on this circuit.
@@ -96,11 +95,13 @@ corner splits are in signoff/splits.toml (same CI run: tail headroom 77.0 mV, di
 | M1 / cascode Mc Vds - Vdsat (mV) | 94.9 / 112.9 | 64.1 / 21.1 | 29.9 / -64.4 (linear) | |
 | bias block current (mA) | 0.113 | 0.115 | 0.117 | |
 
-Stability (same CI run, double injection with the whole drawn line as load): the replica
-loop 85.1 / 85.3 / 85.8 deg at ss_cold / tt / ff_hot (unity gain 4-5 MHz since vbn's
-3.8 pF decoupling), the booster 67.6 / 66.6 / 66.0 deg (unity gain 9.8-11.7 MHz). Bias
-start-up after the supply ramp: 583 / 401 / 276 ns (row at most 1000; the amplifier slews
-the decoupled vbn).
+Stability (same CI run, benches replica and booster at each corner, double injection;
+schematic bias with the whole extracted line as load): the replica loop 85.1 / 85.3 /
+85.8 deg at ss_cold / tt / ff_hot (unity gain 5.1 / 4.6 / 4.1 MHz with vbn's 3.8 pF
+decoupling), the booster 67.6 / 66.7 / 66.0 deg (unity gain 11.7 / 10.8 / 9.8 MHz). Bias
+start-up after the supply ramp (bench startup, same run, schematic bias and receivers,
+extracted line): 583 / 401 / 276 ns (row at most 1000; the amplifier slews the decoupled
+vbn).
 
 ## Crossings (outside CI)
 
@@ -146,12 +147,12 @@ ss_cold, up from 1.2 V at tt, down from 1.32 V at ff_hot), with the parts that m
 | ss_cold 85 C | -0.036 / 0.001 / 0.016 | 0.079 / 0.148 / 0.187 | 0.219 / 0.215 / 0.217 | -0.452 / -0.423 | 0.134 / 0.097 / 0.075 |
 | ff_hot -40 C | 0.006 / -0.030 / -0.057 | 0.004 / -0.005 / -0.007 | 0.022 / 0.020 / 0.022 | -0.149 / -0.138 | 0.036 / 0.005 / -0.019 |
 | ff_hot 85 C | 0.024 / -0.010 / -0.035 | 0.026 / 0.025 / 0.032 | 0.032 / 0.031 / 0.030 | -0.133 / -0.120 | 0.042 / 0.008 / -0.025 |
-The row supply_slope (at most 0.15 in magnitude) is met at every corner and temperature
-since revision 4, worst -0.144 ps/mV at tt -40 C and +0.141 at ss_cold -40 C (code 120).
+
+The row supply_slope (at most 0.15 in magnitude) is met at every corner and temperature,
+worst -0.144 ps/mV at tt -40 C and +0.141 at ss_cold -40 C (code 120).
 The specification's static row supply_shift (tt only, bench loop_supply at three fixed
 sensor delays, each locked at 1.08 and 1.32 V) reads 2 LSB at 3335 ps (code 114.5)
-against 3; before revision 4 the same bench read 4 LSB at 3660 ps (code 122.5)
-(doc/attempts/supply_shift.md).
+against 3 (doc/attempts/supply_shift.md).
 
 ## The ripple square's phase against the decision edge (outside CI)
 

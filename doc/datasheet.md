@@ -105,11 +105,11 @@ signoff/pending with its figure and reason).
 | One receiver's delay at 100 mV minus at 400 mV peak (single-ended, 50 ohm), in LSB of the corner, nominal | at most 1 | 0.5208 | LSB | tt | 0.081137 | 0.5208 | met | schematic rx, extracted line as load |
 | The same delay difference (signed) over 20 fixed-seed mismatch samples at typical, sigma | at most 0.33 |  | LSB |  |  |  | not measured | schematic rx, extracted line as load |
 
-The supply row (bench loop_supply, at tt): the whole top locked at three sensor delays
-fixed in the bench, each at 1.08 and 1.32 V from that condition's own lock, the mean of
-four dither updates: 35.5 / 36.5 at 1910 ps, 113.5 / 115.5 at 3335 ps, 120.5 / 122.5 at
-3460 ps; the largest move, 2 LSB, at 3335 ps (code 114.5, inside the small steps of codes
-113-117).
+The supply row (bench loop_supply in the same run, at tt; extracted line, schematic rx,
+bias, pd): the whole top locked at three sensor delays fixed in the bench, each at 1.08
+and 1.32 V from that condition's own lock, the mean of four dither updates: 35.5 / 36.5
+at 1910 ps, 113.5 / 115.5 at 3335 ps, 120.5 / 122.5 at 3460 ps; the largest move, 2 LSB,
+at 3335 ps (code 114.5).
 
 The drawn line alone (signoff/dcdl.toml, same run: zero DRC errors, LVS match, extraction;
 SIGNOFF PASS): span 1.706 ns worst (ff_hot 85 C), up to 2.6686 ns. The corner splits

@@ -65,13 +65,13 @@ Changes:
   its source; vbn decoupled to vss by 3.8 pF of cmim.
 
 Result (bench loop_supply, clean-clone CI run of 2026-12-24 05:38-06:20, extracted line,
-schematic rx, bias, pd; three delays): 35.5 / 36.5 at 1910 ps, 113.5 / 115.5 at 3335 ps, 120.5 /
-122.5 at 3460 ps at 1.08 / 1.32 V: **2 LSB worst, at 3335 ps (code 114.5)**, the row met.
-With a fourth delay, 3075 ps (code 100), 99.5 / 101 (clean-clone CI run of 2026-12-24
-00:21-00:56; dropped for CPU). On the blocks alone (scratch, tt): a - b falls 25.3 / 32.8 /
-36.2 ps over the range at codes 0 / 64 / 120 with a and b apart (47.7 / 57.1 / 60.4
-before). The other rows at every corner hold (README's table): span 1.77 ns worst
-(ff_hot 85 C, 1.82 before: the wells' junction on the tails speeds the stages), the
+schematic rx, bias, pd; three delays): 35.5 / 36.5 at 1910 ps, 113.5 / 115.5 at 3335 ps,
+120.5 / 122.5 at 3460 ps at 1.08 / 1.32 V: **2 LSB worst, at 3335 ps (code 114.5)**, the
+row met. With a fourth delay, 3075 ps (code 100), 99.5 / 101 (clean-clone CI run of
+2026-12-24 00:21-00:56; dropped for CPU). On the blocks alone (scratch, tt): a - b falls
+25.3 / 32.8 / 36.2 ps over the range at codes 0 / 64 / 120 with a and b apart (47.7 /
+57.1 / 60.4 before). The other rows at every corner hold (README's table): span 1.77 ns
+worst (ff_hot 85 C, 1.82 before: the wells' junction on the tails speeds the stages), the
 project's supply_slope met everywhere for the first time (worst -0.144 / +0.141 ps/mV),
 r1_tail_current 0.20-0.21 % (0.70-0.73 before), the stretch row temp_drift 2 LSB (6
 before). What it cost: bias start-up 583 ns at ss_cold (133 before; the decoupled vbn),
