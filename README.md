@@ -52,8 +52,9 @@ drivers on top, the output stages and clock driver below; 269.5 x 121 um.
 
 ## Results
 
-From `bash .ci/run` in a clean clone with an empty HOME on 2026-12-24, 05:38-06:20, at
-commit "Supply bench: three decks at once ...": the tables are the run's spec/table.md of
+From `bash .ci/run` in a clean clone with an empty HOME on 2026-12-24, 06:26-07:03, at
+commit "Documents: each figure beside the tables ..." (the circuit of "Supply bench: three
+decks at once ..."): the tables are the run's spec/table.md of
 each configuration, with signoff's words "on the schematic" dropped from the status
 column. In
 `signoff/davit.toml` and `signoff/splits.toml` the delay line is its **extracted layout**
@@ -65,7 +66,7 @@ rows are RTL simulations and the routed flow. The verdicts: SIGNOFF OPEN for dav
 (what has no figure, and the one planted fault not counted as caught, are on
 `signoff/pending` with their reasons: rx_ampm_mismatch has no figure, the receiver
 coupling fault is a listed miss), SIGNOFF PASS for dcdl.toml and for splits.toml. The
-run took 41.2 min of wall time and 281.3 CPU-min, over the 30 min and 180 CPU-min caps,
+run took 36.6 min of wall time and 251.2 CPU-min, over the 30 min and 180 CPU-min caps,
 with eight bench runs past the 8 minutes a run may take (signoff/pending, cpu_budget).
 The rows after "Detailed-router violations" are the project's own
 (doc/design_review.rst). Where a row runs at several corners, "Least" and "Greatest" span

@@ -7,60 +7,61 @@ which run a figure comes from.
 
 ## CPU time of each bench run
 
-From the CI run of a clean clone on 2026-12-24 (05:38-06:20, `bash .ci/run` with an empty
-HOME, 8 cores, nothing else running, commit "Supply bench: three decks at once ..."): the
-whole of CI took **41.2 min of wall time and 281.3 CPU-min** (user; 1.2 min sys), against
-the limits of 30 min and 180 CPU-min: **both caps are missed** (signoff/pending,
-cpu_budget). Each run's wall time below runs from the creation of its first file to the
-last write of its logs, with signoff running up to 8 runs at once; pytest (476 tests,
-174 s) runs beside signoff. The model bench is one run of four ngspice lanes
-(model/run_model.py) and loop_supply one of three, so their CPU is up to four and three
-times their wall time.
+From the CI run of a clean clone on 2026-12-24 (06:26-07:03, `bash .ci/run` with an empty
+HOME, 8 cores, nothing else running, commit "Documents: each figure beside the tables
+...", the circuit of "Supply bench: three decks at once ..."): the whole of CI took
+**36.6 min of wall time and 251.2 CPU-min** (user; 1.1 min sys), against the limits of
+30 min and 180 CPU-min: **both caps are missed** (signoff/pending, cpu_budget). Each
+run's wall time below runs from the creation of its first file to the last write of its
+logs, with signoff running up to 8 runs at once; pytest (476 tests, 157 s) runs beside
+signoff. The model bench is one run of four ngspice lanes (model/run_model.py) and
+loop_supply one of three, so their CPU is up to four and three times their wall time.
 
-signoff/davit.toml (spec 1760 s, then the planted faults 572 s):
+signoff/davit.toml (spec 1598 s, then the planted faults 486 s):
 
 | bench | runs | each (min) | sum (min) |
 |---|---|---|---|
 | bias_op | 3 | ff_hot 0.0, ss_cold 0.0, tt 0.0 | 0.1 |
-| booster | 3 | ff_hot 0.1, ss_cold 0.3, tt 0.2 | 0.6 |
-| dcdl | 6 | ff_hot_temp_-40 5.8, ff_hot_temp_85 5.2, ss_cold_temp_-40 5.1, ss_cold_temp_85 4.6, tt_temp_-40 5.5, tt_temp_85 4.8 | 31.0 |
-| dcdl_dnl | 20 | 1.7-2.4 | 39.4 |
-| flow | 1 | tt 2.5 | 2.5 |
-| idd | 1 | tt 7.7 | 7.7 |
+| booster | 3 | ff_hot 0.1, ss_cold 0.3, tt 0.1 | 0.6 |
+| dcdl | 6 | ff_hot_temp_-40 5.2, ff_hot_temp_85 4.7, ss_cold_temp_-40 4.7, ss_cold_temp_85 4.2, tt_temp_-40 4.6, tt_temp_85 4.5 | 27.9 |
+| dcdl_dnl | 20 | 1.5-2.1 | 32.9 |
+| flow | 1 | tt 1.9 | 1.9 |
+| idd | 1 | tt 6.8 | 6.8 |
 | logic | 1 | tt 0.0 | 0.0 |
-| loop | 3 | ff_hot 8.7, ss_cold 7.2, tt 6.8 | 22.7 |
-| loop_supply | 1 | tt 7.8 | 7.8 |
-| loop_temp | 1 | tt 9.3 | 9.3 |
-| model | 3 | ff_hot 8.0, ss_cold 8.4, tt 9.4 | 25.7 |
-| override_stick | 1 | ss_cold 5.1 | 5.1 |
-| pd_offset | 20 | 0.1-0.1 | 2.2 |
-| replica | 3 | ff_hot 0.2, ss_cold 0.5, tt 0.2 | 0.8 |
-| ripple | 3 | ff_hot 10.6, ss_cold 8.6, tt 9.1 | 28.3 |
-| rx | 20 | 0.2-0.6 | 6.8 |
-| rx_ampm | 23 | 0.3-1.9 | 20.3 |
-| startup | 3 | ff_hot 8.4, ss_cold 6.7, tt 7.3 | 22.4 |
-| all | 116 | | 232.7 |
+| loop | 3 | ff_hot 8.0, ss_cold 5.4, tt 5.8 | 19.2 |
+| loop_supply | 1 | tt 7.7 | 7.7 |
+| loop_temp | 1 | tt 8.2 | 8.2 |
+| model | 3 | ff_hot 8.5, ss_cold 8.7, tt 9.4 | 26.7 |
+| override_stick | 1 | ss_cold 4.4 | 4.4 |
+| pd_offset | 20 | 0.1-0.1 | 2.0 |
+| replica | 3 | ff_hot 0.1, ss_cold 0.4, tt 0.2 | 0.8 |
+| ripple | 3 | ff_hot 10.2, ss_cold 9.5, tt 9.8 | 29.5 |
+| rx | 20 | 0.2-0.4 | 5.9 |
+| rx_ampm | 23 | 0.3-1.6 | 17.7 |
+| startup | 3 | ff_hot 7.0, ss_cold 5.5, tt 6.2 | 18.8 |
+| all | 116 | | 211.0 |
 
 The planted faults: the receiver coupling slip runs bench model at the three corners
-(4.7-4.8 min each, 9.5 min in all), the arbiter's precharge slip bench loop at tt
-(4.2 min), the other two under 0.1 min. signoff/splits.toml: 10 runs, 3.1 min in all
-(52 s of wall time); signoff/dcdl.toml: DRC 8 s, LVS and extraction 3 s each, its span
-bench 6 runs, 2.8 min.
+(4.0-4.1 min each, 8.1 min in all), the arbiter's precharge slip bench loop at tt
+(3.5 min), the other two under 0.1 min. signoff/splits.toml: 10 runs, 2.6 min in all
+(46 s of wall time); signoff/dcdl.toml: DRC 6 s, LVS and extraction 2 s each, its span
+bench 6 runs, 2.2 min.
 
-**Eight runs went past the 8 minutes a run may take**: ripple at ff_hot (10.6 min), tt
-(9.1) and ss_cold (8.6), model at tt (9.4) and ss_cold (8.4), loop_temp (9.3), loop at
-ff_hot (8.7) and startup at ff_hot (8.4) (signoff/pending, cpu_budget).
+**Eight runs went past the 8 minutes a run may take**: ripple at ff_hot (10.2 min), tt
+(9.8) and ss_cold (9.5), model at tt (9.4), ss_cold (8.7) and ff_hot (8.5), loop_temp
+(8.2) and loop at ff_hot (8.0) (signoff/pending, cpu_budget).
 
 Where the time went: the spec stage runs more ngspice threads than there are cores (the
 model's four lanes at each corner and loop_supply's three beside up to six other runs),
-so each run's wall time stretches: the same model deck took 4.7-4.8 min a corner in the
-faults stage, where two corners ran at a time (eight lanes), against 8.0-9.4 min in the
-spec stage. The same circuit, with loop_supply two lanes at a time, took 34.2 min and 233.3 CPU-min in
-the clean-clone CI run of 2026-12-24 01:19-01:54 (loop_supply 9.7 min, ripple 9.0, model
-8.2 past 8 minutes), so the figures above also move with the machine's load. The places
-to cut, none tried: the model's locks and line runs (about 16 lane-minutes a corner, run
-again at each corner by the planted receiver fault), the dcdl bench's windows (two periods
-a code), start-up's 800 ns (bias_ns reads up to 583 ns), and ripple's phases.
+so each run's wall time stretches: the same model deck took 4.0-4.1 min a corner in the
+faults stage, where two corners ran at a time (eight lanes), against 8.5-9.4 min in the
+spec stage. The same commit's circuit took 41.2 min and 281.3 CPU-min in the clean-clone
+CI run of 2026-12-24 05:38-06:20 and 34.2 min and 233.3 CPU-min in that of 01:19-01:54
+(with loop_supply two lanes at a time), with the same figures in every table: the times
+move with the machine's load. The places to cut, none tried: the model's locks and line
+runs (about 16 lane-minutes a corner, run again at each corner by the planted receiver
+fault), the dcdl bench's windows (two periods a code), start-up's 800 ns (bias_ns reads
+up to 583 ns), and ripple's phases.
 
 ## Supply current at tt
 

@@ -62,8 +62,9 @@ applied: every figure is raw. An LSB is the line's mean step at that corner.
 ## Characteristics
 
 Every row of the sign-off (signoff/davit.toml and its locked signoff/davit.limits.toml),
-from `bash .ci/run` in a clean clone with an empty HOME, 2026-12-24 05:38-06:20 (41.2 min,
-commit "Supply bench: three decks at once ..."): signoff's table
+from `bash .ci/run` in a clean clone with an empty HOME, 2026-12-24 06:26-07:03 (36.6 min,
+commit "Documents: each figure beside the tables ...", the circuit of "Supply bench: three
+decks at once ..."): signoff's table
 (build/signoff/davit/spec/table.md) with its words "on the schematic" dropped and the
 source of each figure added. "Worst" is the worst over the row's corners, samples and
 temperatures; "Where" says which. The rows after "Detailed-router violations" are the
@@ -149,7 +150,7 @@ lock one code below the model there (33.5 against 34.5); at tt and ff_hot they a
 ## Curves
 
 Made by scripts/datasheet_plots.py (`make datasheet-plots`) from the logs of the CI run of
-2026-12-24 05:38-06:20 (named in each plot's title as "CI run 2026-12-24 05:38"), except
+2026-12-24 06:26-07:03 (named in each plot's title as "CI run 2026-12-24 06:26"), except
 the receiver's curve, from `make datasheet-runs` (bench rx_sweep) of 2026-12-23 01:39-01:58
 at tt, ss_cold and ff_hot on the circuit before the bias generator's revision 3 (not run
 again since; the receiver's own circuit has not changed).
@@ -241,8 +242,8 @@ unless a line names another.
 - **tap_load_margin**: the extracted line's delay at code 127 at ss_cold -40 C is 4.78 ns;
   the first reference edge after an update at high codes can enter the line before the
   array has switched; the loop decides in period 7, six periods later.
-- **cpu_budget**: the CI run took 41.2 min and 281.3 CPU-min, over 30 min and 180 CPU-min,
-  with eight bench runs past 8 minutes (the longest, ripple at ff_hot, 10.6 min).
+- **cpu_budget**: the CI run took 36.6 min and 251.2 CPU-min, over 30 min and 180 CPU-min,
+  with eight bench runs past 8 minutes (the longest, ripple at ff_hot, 10.2 min).
 - **rx_revision3** and **second_channel**, not built: the next receiver (review X1, a
   no-input row with seeded noise; Revision 3 item 4, at most 0.40 mA at tt) and the second
   sense channel (Revision 3 item 6, review X3).

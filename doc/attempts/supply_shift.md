@@ -64,7 +64,7 @@ Changes:
   3.2 uA; bench booster, row booster_stability); the replica's input copy with its bulk on
   its source; vbn decoupled to vss by 3.8 pF of cmim.
 
-Result (bench loop_supply, clean-clone CI run of 2026-12-24 05:38-06:20, extracted line,
+Result (bench loop_supply, clean-clone CI run of 2026-12-24 06:26-07:03, extracted line,
 schematic rx, bias, pd; three delays): 35.5 / 36.5 at 1910 ps, 113.5 / 115.5 at 3335 ps,
 120.5 / 122.5 at 3460 ps at 1.08 / 1.32 V: **2 LSB worst, at 3335 ps (code 114.5)**, the
 row met. With a fourth delay, 3075 ps (code 100), 99.5 / 101 (clean-clone CI run of

@@ -109,7 +109,7 @@ eight stages against the twin's one, and the two output stages. Figures are sche
   response to the tail node's dip, and the sense path's kicks on vbn.
 - Change: the pairs in isolated p-wells on their tails, I_b's cascode held by a booster,
   vbn decoupled by 3.8 pF (doc/attempts/supply_shift.md, attempt 1).
-- Result (bench dcdl, clean-clone CI run of 2026-12-24 05:38-06:20, extracted line,
+- Result (bench dcdl, clean-clone CI run of 2026-12-24 06:26-07:03, extracted line,
   schematic bias, rx, pd): the row is met at every corner and temperature, worst -0.144
   ps/mV at tt -40 C and +0.141 at ss_cold -40 C (code 120); doc/budgets.md has every
   part.
